@@ -1,9 +1,4 @@
 hawkecho tia and replica loop gains from a tian probe at each feedback node
-* signoff supplies the core's cells only to a deck that instantiates hawkecho_core, so they are
-* included here, and this bench stays on their schematics once the core is drawn
-.include $ROOT/cells/tia.spice
-.include $ROOT/cells/injector.spice
-.include $ROOT/cells/replica.spice
 .param code=16
 
 .include $ROOT/benches/levels.spice
@@ -22,19 +17,8 @@ vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vc0 c0 0 {vdd*(code-2*floor(code/2))}
 vtrim trim 0 0
 
-* hawkecho_core rebuilt from its cells, with fb and in of each loop apart
-xtia vdd 0 in tiafb vtia hawkecho_tia
-xinj vdd 0 vq ng in dump c4 c3 c2 c1 c0 trim hawkecho_injector
-xrep vdd 0 vq ng dump c4 c3 c2 c1 c0 trim rin repfb rout vref hawkecho_replica
-xsink vdd 0 vq ng0 ng1 ng hawkecho_sink_bias
-xdump vdd 0 dump hawkecho_dump
-xcvq vq 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-cwin in 0 60f
-cwdump dump 0 80f
-cwng ng 0 60f
-cwvq vq 0 60f
-cwrin rin 0 20f
-cwrout rout 0 20f
+* core with each loop's feedback end and input apart, joined through the probes
+xcore vdd 0 in tiafb rin repfb vq c4 c3 c2 c1 c0 trim vtia vref hawkecho_core
 
 * probes, voltage in series and current into the gate side
 vtiaprobe in tiafb dc 0 ac 0

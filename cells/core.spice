@@ -1,8 +1,9 @@
-.subckt hawkecho_core vdd vss in vq c4 c3 c2 c1 c0 trim vtia vref
+.subckt hawkecho_core vdd vss in fb rin rfb vq c4 c3 c2 c1 c0 trim vtia vref
 
-xtia vdd vss in in vtia hawkecho_tia
-xinj vdd vss vq ng in dump c4 c3 c2 c1 c0 trim hawkecho_injector
-xrep vdd vss vq ng dump c4 c3 c2 c1 c0 trim rin rin rout vref hawkecho_replica
+xtia vdd vss in fb vtia hawkecho_tia
+xcode vdd vss c4 c3 c2 c1 c0 trim c4t c4b c3t c3b c2t c2b c1t c1b c0t c0b trimt trimb hawkecho_code_lines
+xinj vdd vss vq ng in dump c4t c4b c3t c3b c2t c2b c1t c1b c0t c0b trimt trimb hawkecho_injector
+xrep vdd vss vq ng dump c4t c4b c3t c3b c2t c2b c1t c1b c0t c0b trimt trimb rin rfb rout vref hawkecho_replica
 xsink vdd vss vq ng0 ng1 ng hawkecho_sink_bias
 xdump vdd vss dump hawkecho_dump
 

@@ -16,7 +16,8 @@ xrstg eng_cmp_rst trimb vss vss vdd vdd cmp_rst sky130_fd_sc_hd__or2_1
 xclkg eng_cmp_clk trim vss vss vdd vdd cmp_clk sky130_fd_sc_hd__and2_1
 
 * analog blocks
-xcore vdd vss in vq code4 code3 code2 code1 code0 trim vtia vref hawkecho_core
+* each loop's feedback end joins its input here, so the loop deck can open it
+xcore vdd vss in in rin rin vq code4 code3 code2 code1 code0 trim vtia vref hawkecho_core
 xpost vdd vss vtia vref outp outn nbias ncas hawkecho_postamp
 xbias vdd vss ibias nbias ncas vrst hawkecho_bias
 xdet vdd vss outp outn vrst cmp_clk cmp_rst dec hawkecho_detector

@@ -56,9 +56,9 @@ xp0 dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=0.5 ad=3.262 as=3.262 pd
 xp1 dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=0.5 ad=3.262 as=3.262 pd=23.08 ps=23.08
 .ends hawkecho_dump
 
-.subckt hawkecho_injector vdd vss vq ng in dump c4 c3 c2 c1 c0 trim frac=1 wsink=4 lsink=2 rsink=1
+.subckt hawkecho_code_lines vdd vss c4 c3 c2 c1 c0 trim c4t c4b c3t c3b c2t c2b c1t c1b c0t c0b trimt trimb
 
-* both code polarities
+* both code polarities, one set for the main and the replica array
 xcode0b vdd vss c0 c0b hawkecho_inv
 xcode0t vdd vss c0b c0t hawkecho_inv
 xcode1b vdd vss c1 c1b hawkecho_inv
@@ -71,6 +71,9 @@ xcode4b vdd vss c4 c4b hawkecho_inv
 xcode4t vdd vss c4b c4t hawkecho_inv
 xtrimb vdd vss trim trimb hawkecho_inv
 xtrimt vdd vss trimb trimt hawkecho_inv
+.ends hawkecho_code_lines
+
+.subckt hawkecho_injector vdd vss vq ng in dump c4t c4b c3t c3b c2t c2b c1t c1b c0t c0b trimt trimb frac=1 wsink=4 lsink=2 rsink=1
 
 * fixed part, 26 units in two blocks of 13, steered to in for good to match the units' drains
 xf_0 vdd vss vq ng in dump vdd vss hawkecho_injector_unit wp={130*frac} wn={52*frac} lsink=2 rp={50.23/frac} rn={41.54/frac}

@@ -1,4 +1,4 @@
-.subckt hawkecho_replica vdd vss vq ng dump c4 c3 c2 c1 c0 trim in fb out vref
+.subckt hawkecho_replica vdd vss vq ng dump c4t c4b c3t c3b c2t c2b c1t c1b c0t c0b trimt trimb in fb out vref
 
 * quarter of the TIA inverter
 xn0 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -7,15 +7,19 @@ xp0 out in vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 p
 xp1 out in vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xp2 out in vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* feedback, 4 Rf, so the replica's residual scales with the TIA's
-xrf out fb vss sky130_fd_pr__res_high_po_1p41 l=172.5
+* feedback, 4 Rf as four of the TIA's Rf in series, so the replica's residual scales with
+* the TIA's and the drawn segments match Rf
+xrf0 out f1 vss sky130_fd_pr__res_high_po_1p41 l=42.2
+xrf1 f1 f2 vss sky130_fd_pr__res_high_po_1p41 l=42.2
+xrf2 f2 f3 vss sky130_fd_pr__res_high_po_1p41 l=42.2
+xrf3 f3 fb vss sky130_fd_pr__res_high_po_1p41 l=42.2
 
 * quarter of the TIA's input capacitance, so the loop has the TIA's poles and margin
 xcin in vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37
 
 * injector at a quarter of the current on the same code, its w=1 sinks with 6% less
 * degeneration to make up the current that their narrow-width threshold costs
-xinj vdd vss vq ng in dump c4 c3 c2 c1 c0 trim hawkecho_injector frac=0.25 wsink=1 lsink=2 rsink=0.94
+xinj vdd vss vq ng in dump c4t c4b c3t c3b c2t c2b c1t c1b c0t c0b trimt trimb hawkecho_injector frac=0.25 wsink=1 lsink=2 rsink=0.94
 
 * reference low-pass, 28 kHz
 xrlp out vref vss sky130_fd_pr__res_high_po_0p35 l=560

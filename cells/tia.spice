@@ -27,5 +27,5 @@ xrf out fb vss sky130_fd_pr__res_high_po_1p41 l=42.2
 
 * quadrature cancellation, 4.6 pF, centred between ss and ff so that the quadrature
 * part at the trimmed code spans -0.053 (ss_cold) to +0.039 (ff_hot), chain bench
-xcq vdd in sky130_fd_pr__cap_mim_m3_1 w=48 l=48
+xcq in vdd sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 .ends hawkecho_tia
