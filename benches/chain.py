@@ -49,12 +49,6 @@ ECHO_FREQUENCY = 2.5e6
 RIPPLE_FREQUENCY = 1e6
 DFT_WINDOW = (1e-6, 3e-6)
 
-# injectors whose units get a saturation margin, as the core names them
-INJECTORS = ("xdut.xcore.xinj", "xdut.xcore.xrep.xinj")
-UNIT_DEVICES = (("xp", "sky130_fd_pr__pfet_01v8"), ("xn", "sky130_fd_pr__nfet_01v8"))
-MASTER = "xdut.xcore.xsink"
-MASTER_COPIES = 4
-
 # code pins during a search, the engine's first trial, so that the replica's reference
 # has settled where the search starts
 SEARCH_CODE_IN = 16
@@ -147,40 +141,6 @@ def search_block(label, vdd, temp):
     return lines
 
 
-def injector_units():
-    """Instance names of the units in hawkecho_injector, read from its cell."""
-    with open(os.path.join(ROOT, "cells", "injector.spice")) as handle:
-        text = handle.read()
-    match = re.search(r"^\.subckt\s+hawkecho_injector\s.*?^\.ends", text, re.M | re.S)
-    if not match:
-        raise BenchError("hawkecho_injector not found in cells/injector.spice")
-    units = re.findall(r"^(x\S+)\s[^\n]*\bhawkecho_injector_unit\b", match.group(0), re.M)
-    if not units:
-        raise BenchError("hawkecho_injector has no units")
-    return units
-
-
-def saturation_devices():
-    devices = []
-    for injector in INJECTORS:
-        for unit in injector_units():
-            devices += [(f"{injector}.{unit}.{device}", model) for device, model in UNIT_DEVICES]
-    for copy in range(MASTER_COPIES):
-        devices += [(f"{MASTER}.{device}{copy}", model) for device, model in UNIT_DEVICES]
-    return devices
-
-
-def saturation_lines():
-    lines = []
-    for device, model in saturation_devices():
-        name = f"@m.{device}.m{model}"
-        lines += [
-            f"let margin = abs({name}[vds]) - abs({name}[vdsat])",
-            f'echo "@sat {device} $&margin"',
-        ]
-    return lines
-
-
 def apply_code_lines(label):
     return [f"alter vcin{bit} dc = ${label}_level{bit}" for bit in (4, 3, 2, 1, 0)]
 
@@ -251,7 +211,6 @@ def control(vdd, temp, code_shipped):
         "op",
         *LINE_LETS,
         'echo "@trimlines $&line4 $&line3 $&line2 $&line1 $&line0"',
-        *saturation_lines(),
         "ac lin 1 1meg 1meg",
         "let gain = (v(outp)-v(outn))/v(vdd)",
         "let inphase = real(gain)",
@@ -349,7 +308,6 @@ TAGS = {
     "@search": (True, 2),
     "@trimlines": (False, 5),
     "@trim": (False, 2),
-    "@sat": (True, 1),
 }
 
 
@@ -450,15 +408,6 @@ def results(run_dir, log, vdd, temp):
         ("psr_trim_inphase", gain.real),
         ("psr_trim_quadrature", gain.imag),
     ]
-
-    margin_rows = tagged(log, "@sat")
-    margins = {row[0]: row[1] for row in margin_rows}
-    expected_units = len(saturation_devices())
-    if len(margins) != expected_units or len(margin_rows) != expected_units:
-        raise BenchError(f"saturation margin of {len(margins)} unit devices, expected {expected_units}")
-    worst = min(margins, key=margins.get)
-    print(f"worst saturation margin at {worst}")
-    figures.append(("unit_saturation_mv", 1e3 * margins[worst]))
 
     power = measure.read_wrdata(os.path.join(run_dir, "power.txt"))
     figures.append(("power_mw", 1e3 * measure.average(power["time"], power["power"], *POWER_WINDOW)))

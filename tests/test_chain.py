@@ -24,8 +24,8 @@ def code_line(code):
     return " ".join(f"{VDD * ((code >> bit) & 1):g}" for bit in (4, 3, 2, 1, 0))
 
 
-def sweep_log(chain, best, found=None, shipped=None, margins=None):
-    """A session log whose supply gain is smallest at code best, with its searches and margins."""
+def sweep_log(chain, best, found=None, shipped=None):
+    """A session log whose supply gain is smallest at code best, with its searches."""
     found = best if found is None else found
     lines = []
     for code in range(32):
@@ -38,10 +38,6 @@ def sweep_log(chain, best, found=None, shipped=None, margins=None):
     applied = found if shipped is None else shipped
     lines.append(f"@trimlines {code_line(applied)}")
     lines.append("@trim 0.03 -0.04")
-    devices = [device for device, _ in chain.saturation_devices()]
-    for index, device in enumerate(devices):
-        margin = margins.get(device, 0.3 + 0.001 * index) if margins else 0.3 + 0.001 * index
-        lines.append(f"@sat {device} {margin}")
     return "\n".join(lines) + "\n"
 
 
@@ -89,16 +85,6 @@ def test_shipped_code_used_for_the_trimmed_run(chain, tmp_path):
     assert result["code_drift"] == 2
 
 
-def test_worst_saturation_margin_in_either_order(chain, tmp_path):
-    write_runs(tmp_path)
-    devices = [device for device, _ in chain.saturation_devices()]
-    first, last = devices[0], devices[-1]
-    low_first = figures(chain, tmp_path, sweep_log(chain, 16, margins={first: 0.05, last: 0.12}))
-    low_last = figures(chain, tmp_path, sweep_log(chain, 16, margins={first: 0.12, last: 0.05}))
-    assert low_first["unit_saturation_mv"] == pytest.approx(50.0)
-    assert low_last["unit_saturation_mv"] == pytest.approx(50.0)
-
-
 def test_missing_sweep_point_fails(chain, tmp_path):
     write_runs(tmp_path)
     log = "\n".join(line for line in sweep_log(chain, 16).splitlines() if not line.startswith("@sweep 7 "))
@@ -127,13 +113,6 @@ def test_missing_shipping_search_fails(chain, tmp_path):
     write_runs(tmp_path)
     with pytest.raises(chain.BenchError):
         figures(chain, tmp_path, sweep_log(chain, 16), temp=0.0)
-
-
-def test_missing_margin_fails(chain, tmp_path):
-    write_runs(tmp_path)
-    log = "\n".join(line for line in sweep_log(chain, 16).splitlines() if "xsink.xp0" not in line)
-    with pytest.raises(chain.BenchError):
-        figures(chain, tmp_path, log)
 
 
 def test_missing_ripple_record_fails(chain, tmp_path):
