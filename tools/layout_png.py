@@ -1,0 +1,27 @@
+"""Picture of a GDS with the kit's layer colours, for the datasheet."""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+
+def render(gds, png, width=900, height=600):
+    if not os.path.isfile(gds):
+        raise SystemExit(f"layout_png: {gds} is missing (make layout)")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(gds, True)
+    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+    view.load_layer_props(properties)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, width, height)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: layout_png.py LAYOUT.gds PICTURE.png")
+    render(sys.argv[1], sys.argv[2])
