@@ -155,7 +155,7 @@ def via_stack(cell, box, bottom, top, pads=True):
 
 
 def licon_column(cell, box, enclosure):
-    """Licons in a column (or grid) inside box less enclosure, with an li strip over them."""
+    """Licons in a column (or grid) inside box less enclosure; returns them and their extent."""
     inner = grow(box, -enclosure)
     cuts = cut_array(cell, "licon", inner, LICON, LICON_SPACE)
     left = min(c[0] for c in cuts)
@@ -218,7 +218,7 @@ def mos(kind, w, l, fingers=1, join=True, gate=True, well=True, library=None):
     strips = []
     for index in range(fingers + 1):
         x = index * pitch
-        cuts, span = licon_column(cell, (x, 0, x + STRIP, w), DIFF_ENCLOSURE)
+        _, span = licon_column(cell, (x, 0, x + STRIP, w), DIFF_ENCLOSURE)
         strips.append(rect(cell, "li", span[0], min(0, span[1] - LI_ENCLOSURE), span[2], max(w, span[3] + LI_ENCLOSURE)))
     terminals["strips"] = strips
 
@@ -258,7 +258,7 @@ def mos(kind, w, l, fingers=1, join=True, gate=True, well=True, library=None):
 
 
 def tap(kind, width, height, library=None):
-    """A substrate (ptap) or well (ntap) tap with licons, li and met1 over its whole area.
+    """A substrate (ptap) or well (ntap) tap with licons, li, mcons and a met1 pad.
 
     An ntap draws its own nwell. Returns (cell, terminals) with the met1 box under "b".
     """
@@ -267,13 +267,11 @@ def tap(kind, width, height, library=None):
         return _cache[name]
     cell = gdstk.Cell(name)
     body = rect(cell, "tap", 0, 0, width, height)
-    cuts, span = licon_column(cell, body, TAP_ENCLOSURE)
-    li = rect(cell, "li", span[0] - LI_ENCLOSURE if width > 0.41 else span[0], span[1] - LI_ENCLOSURE if height > 0.41 else span[1],
-              span[2] + LI_ENCLOSURE if width > 0.41 else span[2], span[3] + LI_ENCLOSURE if height > 0.41 else span[3])
+    _, span = licon_column(cell, body, TAP_ENCLOSURE)
+    li = rect(cell, "li", *grow(span, LI_ENCLOSURE))
     size, space = CUTS["mcon"][:2]
     mcons = cut_array(cell, "mcon", li, size, space)
-    met1 = metal_pad(cell, "met1", grow((min(c[0] for c in mcons), min(c[1] for c in mcons),
-                                         max(c[2] for c in mcons), max(c[3] for c in mcons)), 0.06))
+    met1 = metal_pad(cell, "met1", grow((mcons[0][0], mcons[0][1], mcons[-1][2], mcons[-1][3]), 0.06))
     terminals = {"b": ("met1", met1), "li": li, "tap": body}
     if kind == "ptap":
         rect(cell, "psdm", *grow(body, IMPLANT_ENCLOSURE))
