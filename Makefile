@@ -1,10 +1,11 @@
 PYTHON ?= python3
 NGSPICE ?= ngspice
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid logic chain plots test pytest signoff clean
+.PHONY: all gmid logic layout chain plots test pytest signoff clean
 
 all: gmid logic
 
@@ -21,6 +22,12 @@ build/logic/hawkecho_logic.so: rtl/hawkecho_logic.v rtl/trim_engine.sv
 	cd build/logic && $(NGSPICE) -b $(VLNGGEN) ../../rtl/hawkecho_logic.v ../../rtl/trim_engine.sv
 	test -f $@
 
+layout: build/gds/hawkecho_core.gds
+
+build/gds/hawkecho_core.gds: $(wildcard layout/*.py)
+	mkdir -p build/gds
+	$(PYTHON) layout/core.py $@
+
 chain: all
 	signoff sim signoff/hawkecho.toml chain --corner tt --samples 0
 
@@ -30,6 +37,7 @@ RUN := build/signoff/hawkecho/spec
 plots:
 	test -f $(RUN)/values.csv || { echo "plots: run make signoff first" >&2; exit 1; }
 	$(PYTHON) tools/plots.py doc/plots $(RUN)/ac/tt $(foreach corner,$(CORNERS),$(RUN)/chain/$(corner))
+	$(KLAYOUT_PYTHON) tools/layout_png.py build/gds/hawkecho_core.gds doc/plots/layout.png
 	$(PYTHON) tools/datasheet.py $(RUN)/values.csv doc/results.md signoff/hawkecho.limits.toml signoff/hawkecho.toml
 
 pytest:
