@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all gmid logic layout chain plots test pytest signoff clean
 
-all: gmid logic
+all: gmid logic layout
 
 gmid: build/gmid/.done
 

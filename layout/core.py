@@ -1,0 +1,252 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import gdstk
+
+from devices import LAYERS, METALS, label, place, rect, snap, via_stack
+from frontend import CAPACITORS, draw_capacitors, draw_frontend
+from injector_array import draw_array
+
+# corridor between the array's line ends and the front end, tracks from the line ends
+CORRIDOR = 8.0
+TRACKS = {"ng1": 0.6, "ng": 1.6, "vq": 2.6, "rin": 4.0, "in": 6.0}
+
+# vdd on met3 with vss on met4 over it, so that every part reaches either ring from inside
+RING = 3.0
+RING_GAP = 2.0
+
+FIELD_MARGIN = 2.0
+CAP_GAP = 6.0
+BUS = 1.0
+LINE = 0.26
+PIN_WIRE = 0.4
+CUT_BOX = 0.38
+
+# met4 buses over the pfet row, and below the lowest line over the nfet row
+CIN_BUS = 6.0
+CVQ_BUS = 3.0
+NG1_DROP = 2.0
+NG_DROP = 4.0
+
+CODES = ("c4", "c3", "c2", "c1", "c0", "trim")
+BOTTOM_PINS = ("in", "rin", "vtia", "fb", "rfb", "vref")
+
+
+def stack(cell, x, y, bottom, top):
+    """One cut on each level from bottom to top at (x, y), with a pad on every metal."""
+    half = CUT_BOX / 2
+    box = (x - half, y - half, x + half, y + half)
+    via_stack(cell, box, bottom, top, pads=False)
+    for layer in METALS[METALS.index(bottom):METALS.index(top) + 1]:
+        if layer in ("met3", "met4"):
+            rect(cell, layer, x - half, y - 0.32, x + half, y + 0.32)
+        else:
+            rect(cell, layer, *box)
+
+
+def stack_row(cell, x0, x1, y0, y1, bottom, top, pads, length=3.0, pitch=8.0):
+    """Cut arrays along a rail from x0 to x1, each length long, with pads on the listed metals."""
+    count = max(1, int((x1 - x0 - length) / pitch) + 1)
+    for index in range(count):
+        box = (x0 + index * pitch, y0, x0 + index * pitch + length, y1)
+        via_stack(cell, box, bottom, top, pads=False)
+        for layer in pads:
+            rect(cell, layer, *box)
+
+
+def shape_at(cell, layer, x, y, dx=0.0, dy=0.0):
+    """Bounding box, moved by (dx, dy), of the polygon of layer in cell that holds (x, y)."""
+    number, datatype = LAYERS[layer]
+    for polygon in cell.polygons:
+        if polygon.layer == number and polygon.datatype == datatype and polygon.contain((x, y)):
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            return (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+    raise ValueError(f"no {layer} at ({x}, {y}) in {cell.name}")
+
+
+def vertical(cell, layer, x, y0, y1, width):
+    return rect(cell, layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
+
+
+def horizontal(cell, layer, y, x0, x1, width):
+    return rect(cell, layer, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
+
+
+def draw_core():
+    top = gdstk.Cell("hawkecho_core")
+    array_cell, array_pins = draw_array()
+    frontend_cell, frontend_pins = draw_frontend()
+    capacitors = draw_capacitors()
+
+    # array at the origin, its lines ending on the right
+    place(top, array_cell, 0, 0)
+    line = {name: array_pins[name][2] for name in TRACKS}
+    end = min(shape_at(array_cell, "met2", *array_pins[name][1:])[2] for name in line)
+    (_, _), (array_right, _) = array_cell.bounding_box()
+    vdd_rail = shape_at(array_cell, "met1", *array_pins["vdd"][1:])
+    vss_rail = shape_at(array_cell, "met1", *array_pins["vss"][1:])
+    source_plane = shape_at(array_cell, "met2", end - 10.0, (line["vq"] + vdd_rail[1]) / 2 + 10.0)
+    sink_plane = shape_at(array_cell, "met2", end - 10.0, (line["ng"] + vss_rail[3]) / 2 - 10.0)
+
+    # front end beyond the corridor, its in track level with the array's in line
+    (front_left, _), (front_right, _) = frontend_cell.bounding_box()
+    fx = snap(array_right + CORRIDOR - front_left)
+    fy = snap(line["in"] - frontend_pins["in"][2])
+    place(top, frontend_cell, fx, fy)
+    front = {name: (layer, snap(fx + x), snap(fy + y)) for name, (layer, x, y) in frontend_pins.items()}
+
+    # rings
+    x_left = -RING_GAP
+    x_right = snap(fx + front_right + RING_GAP)
+    y_top = vdd_rail[1]
+    y_bottom = snap(vss_rail[1] - 1.0)
+    outline = (x_left - RING, y_bottom - RING, x_right + RING, y_top + RING)
+    for layer, low in (("met3", y_bottom), ("met4", vss_rail[3])):
+        rect(top, layer, outline[0], outline[1], outline[2], low)
+        rect(top, layer, outline[0], y_top, outline[2], outline[3])
+        rect(top, layer, outline[0], outline[1], x_left, outline[3])
+        rect(top, layer, x_right, outline[1], outline[2], outline[3])
+
+    # array rails to the rings, vss through the plane over its rail
+    stack_row(top, vdd_rail[0] + 2.0, vdd_rail[2] - 4.0, vdd_rail[1] + 0.1, vdd_rail[3] - 0.1, "met1", "met3", ("met2",))
+    stack_row(top, sink_plane[0] + 1.0, sink_plane[2] - 4.0, vss_rail[1] + 0.15, vss_rail[3] - 0.15, "met2", "met4",
+              ("met3",))
+
+    # capacitors: Cq, xcin and the vq decoupling over the source field, the rest over the sink field
+    right = snap(min(source_plane[2], sink_plane[2]) - FIELD_MARGIN)
+    source_floor = snap(source_plane[1] + FIELD_MARGIN)
+    sink_ceiling = snap(sink_plane[3] - FIELD_MARGIN)
+    width = {name: values[0] for name, values in CAPACITORS.items()}
+    placed = {}
+
+    def put(name, x, y, rotated=False):
+        cell, terminals = capacitors[name]
+        placed[name] = place(top, cell, x, y, terminals, rotation=2 if rotated else 0)
+
+    # Cq and the low-pass capacitor are turned so that their bottom-plate tabs face away from the corridor
+    put("cq", right, source_floor + width["cq"], rotated=True)
+    x = right - width["cq"] - CAP_GAP - width["cin"]
+    put("cin", x, source_floor)
+    put("cvq", x - CAP_GAP - width["cvq"], source_floor)
+    put("clp", right, sink_ceiling, rotated=True)
+    x = right - width["clp"] - CAP_GAP - width["cng"]
+    put("cng", x, sink_ceiling - width["cng"])
+    put("cng1", x - CAP_GAP - width["cng1"], sink_ceiling - width["cng1"])
+
+    # bottom plates: Cq's grown up into the vdd ring, the vss tabs into the vss ring
+    plate = placed["cq"]["vdd"][1]
+    rect(top, "met3", plate[2] - width["cq"] - 0.4, plate[3] - 0.1, plate[2], y_top + 0.5)
+    for name in ("cin", "cvq"):
+        strip = placed[name]["vss_met4"][1]
+        rect(top, "met4", strip[0], strip[3] - 0.1, strip[2], y_top + 0.5)
+    for name in ("clp", "cng", "cng1"):
+        strip = placed[name]["vss_met4"][1]
+        rect(top, "met4", strip[0], vss_rail[3] - 0.5, strip[2], strip[1] + 0.1)
+
+    track = {name: snap(end + offset) for name, offset in TRACKS.items()}
+    landing = snap(front["in"][1] + 0.1)
+
+    # in: one met2 run from the array to the front end, Cq down to it on met4
+    horizontal(top, "met2", line["in"], end - 0.1, landing + 0.19, LINE)
+    stack(top, landing, line["in"], "met1", "met2")
+    plate_in = placed["cq"]["in"][1]
+    strap = plate_in[1] + 0.8
+    horizontal(top, "met4", strap, plate_in[2] - 0.5, track["in"] + BUS / 2, BUS)
+    vertical(top, "met4", track["in"], line["in"], strap + BUS / 2, BUS)
+    stack(top, track["in"], line["in"], "met2", "met4")
+
+    # rin: over in on met3 to the front end's upper rin track, xcin on met4
+    horizontal(top, "met2", line["rin"], end - 0.1, track["rin"] + 0.19, LINE)
+    rin_track = front["rin"][2]
+    stack(top, track["rin"], line["rin"], "met2", "met3")
+    stack(top, track["rin"], rin_track, "met2", "met3")
+    vertical(top, "met3", track["rin"], line["rin"], CIN_BUS, 0.4)
+    stack(top, track["rin"], CIN_BUS, "met3", "met4")
+    horizontal(top, "met2", rin_track, track["rin"] - 0.19, landing + 0.19, 0.3)
+    stack(top, landing, rin_track, "met1", "met2")
+    plate_rin = placed["cin"]["rin"][1]
+    drop = plate_rin[2] - 2.0
+    vertical(top, "met4", drop, CIN_BUS - BUS / 2, plate_rin[1] + 0.5, BUS)
+    horizontal(top, "met4", CIN_BUS, drop - BUS / 2, track["rin"] + 0.25, BUS)
+
+    # vq: up the corridor to its pin, the decoupling on met4
+    horizontal(top, "met2", line["vq"], end - 0.1, track["vq"] + 0.19, LINE)
+    vertical(top, "met2", track["vq"], line["vq"] - 0.19, outline[3], PIN_WIRE)
+    stack(top, track["vq"], CVQ_BUS, "met2", "met4")
+    plate_vq = placed["cvq"]["vq"][1]
+    drop = plate_vq[2] - 2.0
+    vertical(top, "met4", drop, CVQ_BUS - BUS / 2, plate_vq[1] + 0.5, BUS)
+    horizontal(top, "met4", CVQ_BUS, drop - BUS / 2, track["vq"] + 0.25, BUS)
+
+    # ng1 and ng down to their capacitors over the nfet row
+    for name, capacitor, depth in (("ng1", "cng1", NG1_DROP), ("ng", "cng", NG_DROP)):
+        bus = line["ng"] - depth
+        x = track[name]
+        horizontal(top, "met2", line[name], end - 0.1, x + 0.19, LINE)
+        stack(top, x, line[name], "met2", "met4")
+        vertical(top, "met4", x, line[name], bus - BUS / 2, 0.6)
+        plate_ng = placed[capacitor][name][1]
+        drop = plate_ng[2] - 2.0
+        horizontal(top, "met4", bus, drop - BUS / 2, x + 0.3, BUS)
+        vertical(top, "met4", drop, bus + BUS / 2, plate_ng[3] - 0.5, BUS)
+
+    # pin wires down to the bottom edge
+    pins = {"in": track["in"], "rin": track["rin"]}
+    vertical(top, "met2", track["in"], line["in"], outline[1], PIN_WIRE)
+    vertical(top, "met2", track["rin"], line["rin"], outline[1], PIN_WIRE)
+    for name in ("vtia", "fb", "rfb", "vref"):
+        _, x, y = front[name]
+        vertical(top, "met2", x, y + 0.1, outline[1], PIN_WIRE)
+        pins[name] = x
+
+    # vref: the low-pass capacitor across to its pin wire
+    plate_ref = placed["clp"]["vref"][1]
+    bus = snap((plate_ref[1] + plate_ref[3]) / 2)
+    horizontal(top, "met4", bus, plate_ref[2] - 0.5, pins["vref"] + 0.25, BUS)
+    stack(top, pins["vref"], bus, "met2", "met4")
+
+    # front end rails across to the right ring, vdd on met3 and vss on met4
+    _, x, y = front["vdd"]
+    rail = shape_at(frontend_cell, "met1", x - fx, y - fy, fx, fy)
+    rect(top, "met3", rail[0] + 0.5, rail[1] + 0.1, outline[2], rail[3] - 0.1)
+    stack_row(top, rail[0] + 1.0, rail[2] - 1.0, rail[1] + 0.2, rail[3] - 0.2, "met1", "met3", ("met2",), 1.5, 3.0)
+    _, x, y = front["vss"]
+    rail = shape_at(frontend_cell, "met1", x - fx, y - fy, fx, fy)
+    rect(top, "met4", rail[0] + 0.5, rail[1] + 0.1, outline[2], rail[3] - 0.1)
+
+    # the front end's met2 stubs cross its vss rail, so the cuts sit between them
+    stubs = sorted(x for layer, x, _ in front.values() if layer == "met2")
+    for x0, x1 in zip([rail[0]] + stubs, stubs + [rail[2]]):
+        if x1 - x0 >= 3.5:
+            stack_row(top, x0 + 1.0, x1 - 1.0, rail[1] + 0.2, rail[3] - 0.2, "met1", "met4", ("met2", "met3"), 1.5, 3.0)
+
+    # code pins on the left edge
+    for name in CODES:
+        _, x, y = array_pins[name]
+        horizontal(top, "met2", y, outline[0], x + 0.1, LINE)
+        pins[name] = y
+
+    # labels
+    for name in BOTTOM_PINS:
+        label(top, "met2", name, pins[name], outline[1] + 0.2)
+    label(top, "met2", "vq", track["vq"], outline[3] - 0.2)
+    for name in CODES:
+        label(top, "met2", name, outline[0] + 0.2, pins[name])
+    middle = (outline[1] + outline[3]) / 2
+    label(top, "met3", "vdd", outline[2] - RING / 2, middle + 5.0)
+    label(top, "met4", "vss", outline[2] - RING / 2, middle - 5.0)
+    return top
+
+
+def main(path):
+    top = draw_core()
+    library = gdstk.Library()
+    library.add(top, *top.dependencies(True))
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    library.write_gds(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/hawkecho_core.gds")
