@@ -24,7 +24,7 @@ def injector_units():
     match = re.search(r"^\.subckt\s+hawkecho_injector\s.*?^\.ends", text, re.M | re.S)
     if not match:
         raise chain.BenchError("hawkecho_injector not found in cells/injector.spice")
-    units = re.findall(r"^(x\S+)\s[^\n]*\bhawkecho_injector_unit\b", match.group(0), re.M)
+    units = re.findall(r"^(x\S+)\s[^\n]*\bhawkecho_injector_(unit|fixed)\b", match.group(0), re.M)
     if not units:
         raise chain.BenchError("hawkecho_injector has no units")
     return units
@@ -33,8 +33,10 @@ def injector_units():
 def saturation_devices():
     devices = []
     for injector in INJECTORS:
-        for unit in injector_units():
-            devices += [(f"{injector}.{unit}.{device}", model) for device, model in UNIT_DEVICES]
+        for unit, kind in injector_units():
+            # the fixed part's fingers share their nodes, so its first finger stands for all
+            finger = "0" if kind == "fixed" else ""
+            devices += [(f"{injector}.{unit}.{device}{finger}", model) for device, model in UNIT_DEVICES]
     for copy in range(MASTER_COPIES):
         devices += [(f"{MASTER}.{device}{copy}", model) for device, model in UNIT_DEVICES]
     return devices

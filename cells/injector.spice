@@ -21,6 +21,48 @@ xdn d selb dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xdp d sel dump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends hawkecho_injector_unit
 
+.subckt hawkecho_injector_fixed vdd vss vq ng in dump sel selb wp=10 wn=4 lsink=2 rp=50.23 rn=41.54
+
+* thirteen unit fingers on one source and one sink resistor, written finger by finger
+* because the drawn fingers carry the unit's narrow-width threshold, which one wide
+* device would not
+xrs vdd s vss sky130_fd_pr__res_high_po_0p35 l={rp}
+xp0 d vq s vdd sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xp1 d vq s vdd sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xp2 d vq s vdd sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xp3 d vq s vdd sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xp4 d vq s vdd sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xp5 d vq s vdd sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xp6 d vq s vdd sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xp7 d vq s vdd sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xp8 d vq s vdd sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xp9 d vq s vdd sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xp10 d vq s vdd sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xp11 d vq s vdd sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xp12 d vq s vdd sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+
+xn0 d ng n vss sky130_fd_pr__nfet_01v8 w={wn} l={lsink} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xn1 d ng n vss sky130_fd_pr__nfet_01v8 w={wn} l={lsink} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xn2 d ng n vss sky130_fd_pr__nfet_01v8 w={wn} l={lsink} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xn3 d ng n vss sky130_fd_pr__nfet_01v8 w={wn} l={lsink} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xn4 d ng n vss sky130_fd_pr__nfet_01v8 w={wn} l={lsink} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xn5 d ng n vss sky130_fd_pr__nfet_01v8 w={wn} l={lsink} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xn6 d ng n vss sky130_fd_pr__nfet_01v8 w={wn} l={lsink} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xn7 d ng n vss sky130_fd_pr__nfet_01v8 w={wn} l={lsink} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xn8 d ng n vss sky130_fd_pr__nfet_01v8 w={wn} l={lsink} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xn9 d ng n vss sky130_fd_pr__nfet_01v8 w={wn} l={lsink} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xn10 d ng n vss sky130_fd_pr__nfet_01v8 w={wn} l={lsink} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xn11 d ng n vss sky130_fd_pr__nfet_01v8 w={wn} l={lsink} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xn12 d ng n vss sky130_fd_pr__nfet_01v8 w={wn} l={lsink} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xrn n vss vss sky130_fd_pr__res_high_po_0p35 l={rn}
+
+* steering, on for good
+xin d sel in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip d selb in vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn d selb dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp d sel dump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends hawkecho_injector_fixed
+
 .subckt hawkecho_sink_bias vdd vss vq ng0 ng1 ng
 
 * master, four copies of a unit, so the diode's resistance adds little to the first section
@@ -76,8 +118,8 @@ xtrimt vdd vss trimb trimt hawkecho_inv
 .subckt hawkecho_injector vdd vss vq ng in dump c4t c4b c3t c3b c2t c2b c1t c1b c0t c0b trimt trimb frac=1 wsink=4 lsink=2 rsink=1
 
 * fixed part, 26 units in two blocks of 13, steered to in for good to match the units' drains
-xf_0 vdd vss vq ng in dump vdd vss hawkecho_injector_unit wp={130*frac} wn={52*frac} lsink=2 rp={50.23/frac} rn={41.54/frac}
-xf_1 vdd vss vq ng in dump vdd vss hawkecho_injector_unit wp={130*frac} wn={52*frac} lsink=2 rp={50.23/frac} rn={41.54/frac}
+xf_0 vdd vss vq ng in dump vdd vss hawkecho_injector_fixed wp={10*frac} wn={wsink} lsink=2 rp={50.23/frac} rn={41.54*rsink/frac}
+xf_1 vdd vss vq ng in dump vdd vss hawkecho_injector_fixed wp={10*frac} wn={wsink} lsink=2 rp={50.23/frac} rn={41.54*rsink/frac}
 
 * binary bits
 xb4_0 vdd vss vq ng in dump c4t c4b hawkecho_injector_unit wp={10*frac} wn={wsink} lsink={lsink} rp={653/frac} rn={540*rsink/frac}

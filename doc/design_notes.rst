@@ -152,3 +152,57 @@ sinks with its degeneration resistors 6% shorter, which moves vref by
 -0.07 mV a code at tt, -0.20 at ss_cold and +0.11 at ff_hot. The chain bench
 and the trim procedure hold code_in at 16, the search's first trial, before
 trim rises, so the first decision sees no step from the replica either way.
+
+Layout of the core
+------------------
+
+The core is drawn by layout/core.py from four parts: layout/devices.py (MOS
+fingers, taps and vias), layout/passives.py (res_high_po serpentines and
+cap_mim_m3_1), layout/frontend.py (the inverter rows, Rf and 4·Rf, the
+reference low-pass and the capacitors) and layout/injector_array.py (the unit
+columns, the master, the code buffers and the dump holder). The notes below
+are the failures met while drawing it, each checked with ``signoff run`` on a
+scratch analog configuration with ``--only drc,lvs`` or with ``signoff
+extract``.
+
+The pfet row of the inverters failed Magic's latch-up rule (LU.3) with only a
+tap above it, because the far ends of its 15 um fingers lay too far from any
+n-tap. A tap column at each end of the row cleared it.
+
+A res_high_po_0p35 dummy with both ends on vss was extracted by Magic with a
+false length and width, and the run that read it stopped with an error. The
+dummy columns at the array's ends are therefore plain poly strips under the
+resistor implants, with no contacts, so they are no devices. The front end's
+1p41 dummies, shorted to vss, extract as shorted devices, which LVS drops.
+
+Without shields, the array's in and rin lines coupled about 100 fF into each
+other and dump about 107 fF into vdd (extraction of the array alone). A vss
+line now runs between each pair, which left 4 fF from in to rin. The 44 fF from
+in to dump comes from two parallel met1 runs in every main column and stays.
+
+Three parts were checked alone before they were joined: one main unit column
+(LVS against hawkecho_injector_unit, all six unit kinds in turn), the front
+end, and each capacitor. The whole array then matched at its first LVS run
+with 268 nfet, 270 pfet, one nfet_01v8_lvt and 146 res_high_po_0p35.
+
+Output offset moved by 20 mV on the drawn core
+----------------------------------------------
+
+The first full run on the extraction gave an output offset of 21.0 mV at tt
+without mismatch, against 1.0 mV on the schematic, and hd2 at ss_cold fell
+from -71.8 to -44.7 dBc with the offset's asymmetry (``signoff run
+signoff/hawkecho.toml``, then ``signoff sim ... ac --corner tt --schematic``).
+The schematic wrote each fixed part as one wide pfet and one wide sink
+(w=130 and w=52 in the main array, w=32.5 and w=13 in the replica), while the
+layout draws it as thirteen unit fingers, which LVS merges. The replica's
+fingers are w=1 sinks, whose narrow-width threshold makes them carry about 6%
+less than one wide device at the same gate voltage, so the replica's fixed
+part left a net current of about 0.25 uA through its 4·Rf.
+
+The fixed part is now its own subcircuit, hawkecho_injector_fixed, written
+finger by finger as drawn, and the replica's fixed sinks take the same 6%
+shorter degeneration as its bit units (l=156.19 for 166.16). The fingered
+schematic reproduced the extraction's 20.99 mV before the resistor change,
+and the offset at tt is 1.16 mV after it (``signoff sim ... ac --corner tt
+--schematic``). On the extraction, hd2 is -57.8 dBc at tt and -53.3 dBc at
+ss_cold, and the offset at ss_cold is 16.4 mV (``signoff sim ... --corner``).

@@ -19,7 +19,7 @@ LOWPASS_LENGTH = 560
 LOWPASS_STRIPS = 28
 
 CAPACITORS = {
-    "cq": (48, 48, "in", "vdd"),
+    "cq": (47.4, 47.4, "in", "vdd"),
     "cin": (37, 37, "rin", "vss"),
     "clp": (70.7, 70.7, "vref", "vss"),
     "cvq": (50, 50, "vq", "vss"),
