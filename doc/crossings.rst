@@ -1019,3 +1019,57 @@ The smallest saturation margin of the injector's devices is 52 mV, at the
 master's pfet (xcore.xsink.xp0) at ff_hot_rchigh. The same bench gives 60 mV
 at ff_hot and 165 mV at ss_hot, so the margin is set by ff transistors at
 85 C and 1.89 V rather than by the passives.
+
+On the extracted core
+---------------------
+
+Once hawkecho_core was drawn, signoff/crossings.toml simulates its extraction
+like signoff/hawkecho.toml, and CI runs it whole on every landing. Its first
+run on the extraction, ``signoff run signoff/crossings.toml`` after Cq was
+re-centred and the fixed parts were written as drawn, ended SIGNOFF PASS with
+these worst cases over the eight crossings and tt. The chain bench was not
+repeated at the crossings on the extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Crossing
+   * - transimpedance
+     - at least 80 dBOhm
+     - 82.75
+     - ff_hot_lowv
+   * - bandwidth
+     - at least 10 MHz
+     - 25.8
+     - ff_hot_rchigh
+   * - noise
+     - at most 3 pA/rtHz
+     - 2.92
+     - ss_hot_rclow
+   * - hd2
+     - at most -40 dBc
+     - -46.4
+     - ff_hot_rchigh
+   * - tia_stability
+     - at least 45 deg
+     - 71.6
+     - ss_hot_rclow
+   * - replica_stability
+     - at least 45 deg
+     - 68.0
+     - ss_cold_highv
+   * - startup
+     - at most 200 us
+     - 189.0
+     - ff_hot_rchigh
+   * - unit_saturation (core's schematic)
+     - above 0 mV
+     - 52.3
+     - ff_hot_rchigh
+
+Start-up at ff_hot_rchigh is the thinnest margin, 11 us, set by the sink
+gates behind the two RC sections, which the extracted wiring on ng slows by
+about 9 us against the schematic.

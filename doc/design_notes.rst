@@ -206,3 +206,47 @@ schematic reproduced the extraction's 20.99 mV before the resistor change,
 and the offset at tt is 1.16 mV after it (``signoff sim ... ac --corner tt
 --schematic``). On the extraction, hd2 is -57.8 dBc at tt and -53.3 dBc at
 ss_cold, and the offset at ss_cold is 16.4 mV (``signoff sim ... --corner``).
+
+Margins on the extracted core
+-----------------------------
+
+The thinnest margins on the schematic were checked again once every row ran on
+the core's extraction (``signoff run signoff/hawkecho.toml`` after the fixes
+above). None crossed its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Schematic
+     - Extracted core
+   * - Units' saturation margin at ff_hot (master pfets)
+     - above 0
+     - 60 mV
+     - 60.4 mV (the saturation bench stays on the schematic)
+   * - Start-up at ss_hot
+     - 200 us
+     - 167 us
+     - 175 us
+   * - Input noise at ff_hot
+     - 3 pA/rtHz
+     - 2.81
+     - 2.83
+   * - Supply gain after trim, worst corner
+     - -20 dB
+     - -24.4 dB (ss_cold)
+     - -25.6 dB (ff_hot), -27.7 dB at ss_cold
+   * - hd2 at ff_hot
+     - -40 dBc
+     - -49.5 dBc
+     - -45.1 dBc
+
+Start-up slowed by the wiring on the sink gates (0.48 pF on ng beside its
+50 x 50 MIM). The supply gain improved at ss_cold because Cq was re-centred on
+the extracted input, which moved the worst corner to ff_hot, where the
+in-phase part of the code found at 27 C dominates. hd2 at ff_hot follows the
+untrimmed output offset, -13.5 mV there against 1.1 mV at tt and 16.4 mV at
+ss_cold: the replica's w=1 sinks carry a narrow-width threshold whose 6%
+compensation is set at tt, and since the fixed part is drawn in the same
+fingers, more of the replica's current now follows it across process.

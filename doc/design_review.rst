@@ -12,7 +12,8 @@ corners and the five mismatch samples (doc/results.md).
 Case 10 came from a second reading of the plan and the specification. The
 second table holds the review of the changes that the first cut made to the
 plan, made the same way by a reviewer with no part in the design, who worked
-each case with scratch simulations.
+each case with scratch simulations. The third table holds the review of the
+layout plan, whose results come from the drawn core.
 
 Review of the plan
 ------------------
@@ -183,3 +184,59 @@ chain.
      - low
      - Corrected.
      - None needed.
+
+Review of the layout plan
+-------------------------
+
+The layout plan was read against the landed cells and benches and the sign-off
+command's notes on drawn blocks, with hand arithmetic. Case L3 belongs to the
+logic bench and is entered with it. The results below come from ``signoff run
+signoff/core.toml`` (DRC, LVS and the core's own row at tt, ss_cold and
+ff_hot, SIGNOFF PASS) and from ``signoff run signoff/hawkecho.toml``, whose
+rows simulate the core's extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - L1
+     - 4·Rf drawn as four Rf-length segments sums to 168.8 um against one
+       l=172.5 device in the schematic, 2.1% off, so LVS fails.
+     - high
+     - The replica's schematic writes 4·Rf as four l=42.2 devices in series,
+       as drawn.
+     - LVS of the core matches (626 devices, 15 ports). replica_stability on
+       the extraction, 69.0 deg at worst (tt).
+   * - L2
+     - Cq written with vdd on its top plate cannot match a layout with in on
+       the top plate, and drawn the schematic's way it would put its bottom
+       plate's parasitic on in.
+     - high
+     - The schematic writes ``xcq in vdd``, and Cq is re-centred on the
+       extracted input (47.4 um square, from 48).
+     - LVS matches. Quadrature part at the trimmed code on the extraction,
+       -0.041 at ss_cold and +0.045 at ff_hot (chain bench, signoff sim).
+       psr after trim -25.6 dB at worst (ff_hot), -27.7 dB at ss_cold.
+   * - L4
+     - Without fb, rin and rfb as core pins, the top cannot join each loop's
+       feedback end to its input, and the start-up probe of the replica's
+       input names no vector once rin is a port.
+     - medium
+     - Pins fb, rin and rfb on hawkecho_core, joined in the top. The loop
+       deck places its probes between them, and the start-up deck probes
+       rin as the top's net.
+     - LVS matches with the 15 ports. On the extraction: TIA and
+       replica phase margins 71.9 and 69.0 deg at worst, start-up 175 us at
+       ss_hot.
+   * - L5
+     - The core-alone transimpedance is Rf·G/(1 + G), below the
+       specification's 80 dBOhm, which holds only after the post-amplifier.
+     - medium-low
+     - The core's own row is at least 74 dBOhm.
+     - signoff/core.toml on the extraction: 79.75 dBOhm at tt, 80.61 at
+       ss_cold and 78.69 at ff_hot, met at all three.

@@ -6,7 +6,7 @@ import sys
 import klayout.lay as lay
 
 
-def render(gds, png, width=900, height=600):
+def render(gds, png, width=1600):
     if not os.path.isfile(gds):
         raise SystemExit(f"layout_png: {gds} is missing (make layout)")
     view = lay.LayoutView()
@@ -18,6 +18,8 @@ def render(gds, png, width=900, height=600):
     view.load_layer_props(properties)
     view.max_hier()
     view.zoom_fit()
+    box = view.active_cellview().cell.dbbox()
+    height = max(200, int(width * box.height() / box.width() * 1.1))
     view.save_image(png, width, height)
 
 

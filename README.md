@@ -22,9 +22,9 @@ A plain inverter passes supply ripple to its output by k = gmp/(gmn + gmp). hawk
 | Block | Cell | File |
 |---|---|---|
 | TIA: inverter of 8 nfet_01v8_lvt and 12 pfet_01v8 fingers, Rf, Cq | hawkecho_tia | cells/tia.spice |
-| Injector: 26-unit fixed part, 5 binary bits, half-LSB unit, sinks, steering, sink bias, dump holder | hawkecho_injector | cells/injector.spice |
+| Injector: two 13-finger fixed parts, 5 binary bits, half-LSB unit, sinks, steering, code buffers, sink bias, dump holder | hawkecho_injector | cells/injector.spice |
 | Replica: quarter-scale inverter, 4·Rf, injector at a quarter of the current, 28 kHz low-pass | hawkecho_replica | cells/replica.spice |
-| Core (the block to be drawn) | hawkecho_core | cells/core.spice |
+| Core, drawn by layout/core.py | hawkecho_core | cells/core.spice |
 | Post-amplifier | hawkecho_postamp | cells/postamp.spice |
 | Bias | hawkecho_bias | cells/bias.spice |
 | Detector | hawkecho_detector | cells/detector.spice |
@@ -51,33 +51,51 @@ The analog top, cells/hawkecho.spice, holds everything except the engine's gates
 
 ## Key parameters
 
-Figures from `signoff run signoff/hawkecho.toml` on the schematic netlists (first-cut transistors with estimated wire loads, no layout yet), at tt (1.8 V, 27 C) and at the worst of the five corners (tt, ss and ff at 0 and 85 C, 1.71 V for ss and 1.89 V for ff, resistors and capacitors high at ss and low at ff). Supply-rejection figures are after trim, with the code found at 27 C. Every figure per corner is in doc/results.md, which `make plots` writes from the same run.
+Figures from `signoff run signoff/hawkecho.toml` with hawkecho_core simulated from its Magic extraction (capacitance only) and the post-amplifier, bias, detector and kit cells on their schematics with estimated wire loads, at tt (1.8 V, 27 C) and at the worst of the five corners (tt, ss and ff at 0 and 85 C, 1.71 V for ss and 1.89 V for ff, resistors and capacitors high at ss and low at ff). The sign-off command labels these rows "on the schematic" because not every block is drawn. Supply-rejection figures are after trim, with the code found at 27 C. Every figure per corner is in doc/results.md, which `make plots` writes from the same run. The units' saturation margin is the one figure taken on the core's schematic, because it names devices.
 
 | Parameter | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Transimpedance at 1 MHz | ≥ 80 dBOhm | 85.8 | 82.9 | ff_hot |
-| −3 dB bandwidth | ≥ 10 MHz | 46.1 | 35.3 | ss_cold |
-| Input current noise, 1 to 10 MHz, code 31 | ≤ 3 pA/rtHz (stretch 2.2) | 2.45 | 2.81 | ff_hot |
-| Second harmonic, 200 mVpp differential at 5 MHz | ≤ −40 dBc | −57.8 | −49.5 | ff_hot |
-| Supply to output at 1 MHz, after trim | ≤ −20 dB (stretch −26) | −38.8 | −24.4 | ss_cold |
-| Supply to output at 1 MHz, after trim, five mismatch samples | ≤ −20 dB | | −35.8 | tt, sample 5 |
-| Supply to output at 1 MHz, code 16 | | −38.8 | −24.8 | ff_hot |
-| Searched code from the sweep's minimum | ≤ 2 codes | 0 | 1 | ss_cold, ff_cold, tt sample 5 |
-| Echo-to-ripple ratio after trim (10 uApp at 2.5 MHz, 50 mVpp at 1 MHz) | ≥ 25 dB | 50.7 | 35.7 | ff_hot |
+| Transimpedance at 1 MHz | ≥ 80 dBOhm | 88.0 | 82.9 | ff_hot |
+| −3 dB bandwidth | ≥ 10 MHz | 44.8 | 34.4 | ss_cold |
+| Input current noise, 1 to 10 MHz, code 31 | ≤ 3 pA/rtHz (stretch 2.2) | 2.46 | 2.83 | ff_hot |
+| Second harmonic, 200 mVpp differential at 5 MHz | ≤ −40 dBc | −57.9 | −45.1 | ff_hot |
+| Supply to output at 1 MHz, after trim | ≤ −20 dB (stretch −26) | −43.2 | −25.6 | ff_hot |
+| Supply to output at 1 MHz, after trim, five mismatch samples | ≤ −20 dB | | −39.8 | tt, sample 5 |
+| Supply to output at 1 MHz, code 16 | | −43.2 | −24.1 | ff_hot |
+| Searched code from the sweep's minimum | ≤ 2 codes | 0 | 1 | every corner but tt |
+| Echo-to-ripple ratio after trim (10 uApp at 2.5 MHz, 50 mVpp at 1 MHz) | ≥ 25 dB | 55.0 | 34.7 | ff_hot |
 | Power, no signal | ≤ 4 mW at tt | 1.46 | | |
-| TIA loop phase margin | ≥ 45 deg | 73.1 | 72.8 | ss_cold |
-| Replica loop phase margin | ≥ 45 deg | 70.5 | 70.5 | tt |
-| Start-up, from 1.71 V to every self-biased node within 1 mV | ≤ 200 us | 133 | 167 | ss_hot |
-| Output offset, untrimmed, mean ± 3 sigma of five samples | none | 4.8 ± 10.0 mV | | |
-| Code found at 27 C against the code found at the corner's temperature | ≤ 2 codes | 0 | 1 | ss_hot, ff_hot |
+| TIA loop phase margin | ≥ 45 deg | 72.6 | 71.9 | ss_cold |
+| Replica loop phase margin | ≥ 45 deg | 69.0 | 69.0 | tt |
+| Start-up, from 1.71 V to every self-biased node within 1 mV | ≤ 200 us | 141 | 175 | ss_hot |
+| Output offset, untrimmed, mean ± 3 sigma of five samples, extracted core | none | 2.4 ± 20.8 mV | | |
+| Code found at 27 C against the code found at the corner's temperature | ≤ 2 codes | 0 | 1 | ss_cold, ff_hot |
+| Core alone, in to vtia − vref at 1 MHz, code 16 (signoff/core.toml) | ≥ 74 dBOhm | 79.8 | 78.7 | ff_hot |
 
-The model agreement, the logic bench, the reset test and the logic flow are not built yet, so `signoff run` ends SIGNOFF OPEN with those rows in signoff/pending.
+The model agreement, the logic bench, the reset test and the logic flow are not built yet, so `signoff run` ends SIGNOFF OPEN with those rows in signoff/pending. The short benches also run at eight crossings of process, supply, temperature and passives (signoff/crossings.toml, doc/crossings.rst).
 
 | Transimpedance at tt | Supply to output against code, five corners | Trim search at tt |
 |---|---|---|
 | ![transimpedance](doc/plots/transimpedance.png) | ![supply gain](doc/plots/supply_gain.png) | ![search](doc/plots/search.png) |
 
-The plots are drawn by tools/plots.py from the same run. Layout results come with the drawn core.
+The plots are drawn by tools/plots.py from the same run.
+
+## Layout
+
+hawkecho_core is drawn by layout/core.py with gdstk from the kit's layers, and `make` writes build/gds/hawkecho_core.gds. It measures 1149.5 × 200.3 um, and signoff reports an area of 230,190 um². signoff/core.toml finds no DRC error in KLayout's deck or Magic's full rules, matches the schematic in netgen (626 devices and 15 ports), and holds the core's own transimpedance row at tt, ss_cold and ff_hot on the extraction.
+
+![layout](doc/plots/layout.png)
+
+The injector array runs along the core, one unit a column, with the source resistors above a band of code lines and the sinks and their resistors below. Main and replica units alternate, each bit's units are spread so that its centroid is at the array's middle, and the four master units and both RC resistors sit in the middle. The code buffers are at the left end and the dump holder at the right. The MIM capacitors lie over the resistor field above a met2 plane at vss, with Cq's top plate on in. The front end at the right end holds the TIA and replica inverters on a common centroid with end dummies, and Rf with the four 4·Rf segments interleaved. vdd and vss rings run on met3 and met4, and every pin is labelled at the edge.
+
+| Core pin | Edge | Metal |
+|---|---|---|
+| c4 to c0, trim | left | met2 |
+| in, rin, fb, rfb, vtia, vref | bottom | met2 |
+| vq | top | met2 |
+| vdd, vss | ring | met3, met4 |
+
+The extracted wiring on in is about 0.48 pF, most of it the array's 1 mm in line and the MIM top plate's charge to its own bottom plate, against the 60 fF the schematic estimated. Cq was re-centred on it (47.4 um square), which leaves a quadrature part at the trimmed code of −0.041 at ss_cold and +0.045 at ff_hot (chain bench, extracted).
 
 ## Trim procedure
 
@@ -98,10 +116,11 @@ The project needs ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilat
 
 | Target | What it does |
 |---|---|
-| make | gm/ID tables (tools/gmid.py) into build/gmid, engine library into build/logic |
+| make | gm/ID tables (tools/gmid.py) into build/gmid, engine library into build/logic, the core's GDS into build/gds |
+| make layout | the core's GDS alone |
 | make chain | the chain bench at tt, without mismatch samples |
 | make test | pytest, then `signoff run` on each configuration in signoff/ |
-| make plots | doc/plots and doc/results.md from the last `signoff run signoff/hawkecho.toml` (after make test or make signoff) |
+| make plots | doc/plots (with the layout picture) and doc/results.md from the last `signoff run signoff/hawkecho.toml` (after make test or make signoff) |
 
 ## Repository
 
@@ -109,8 +128,9 @@ The project needs ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilat
 |---|---|
 | cells/ | one SPICE subcircuit a file, with the reasons for sizes beside the devices |
 | rtl/ | trim engine and its d_cosim wrapper |
-| benches/ | plain decks (ac, noise, hd2, loop, startup), the shared fixture and levels, the chain bench and the figures script |
-| tools/ | gm/ID tables, measurements (DFT, crossings, phase margin, settling, band noise), plots |
-| tests/ | pytest tests, their cases, and the planted fault |
-| signoff/ | configuration, the locked limits copy, pending |
-| doc/ | design review, design notes, plots |
+| layout/ | gdstk script of the core and its parts (devices, passives, front end, injector array) |
+| benches/ | plain decks (ac, noise, hd2, loop, startup, core_ac), the shared fixture and levels, the chain and saturation benches and the figures script |
+| tools/ | gm/ID tables, measurements (DFT, crossings, phase margin, settling, band noise), plots, the layout picture |
+| tests/ | pytest tests, their cases, and the planted faults |
+| signoff/ | configurations (the channel, the drawn core, the crossings), the locked limits copy, pending |
+| doc/ | design review, design notes, crossings, plots |
