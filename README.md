@@ -112,7 +112,7 @@ make chain        # builds the gm/ID tables and the engine, then runs the whole 
 bash .ci/run      # installs the packages, then runs `make test`: pytest and signoff on every configuration
 ```
 
-The project needs ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator, Icarus Verilog, the sky130A kit under $PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command that judges every row of the specification from signoff/hawkecho.toml. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. Until every part is built, the run ends SIGNOFF OPEN, with what is still open listed in signoff/pending.
+The project needs ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator, Icarus Verilog, Magic, netgen and KLayout (which signoff runs on the drawn core), the sky130A kit under $PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command that judges every row of the specification from signoff/hawkecho.toml (with signoff/core.toml for the drawn core and signoff/crossings.toml for the crossings). Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. Until every part is built, the run ends SIGNOFF OPEN, with what is still open listed in signoff/pending.
 
 | Target | What it does |
 |---|---|
