@@ -250,3 +250,11 @@ untrimmed output offset, -13.5 mV there against 1.1 mV at tt and 16.4 mV at
 ss_cold: the replica's w=1 sinks carry a narrow-width threshold whose 6%
 compensation is set at tt, and since the fixed part is drawn in the same
 fingers, more of the replica's current now follows it across process.
+
+After the schematic changes for the layout (pins fb, rin and rfb, Cq's top
+plate on in, 4·Rf as four devices, one set of code buffers, the fingered fixed
+parts and Cq re-centred), the five corners and five samples were run once on
+the schematic alone, without the core's wire estimates (``signoff run`` on a
+scratch copy of signoff/hawkecho.toml without the core's layout key). Every
+binding row was met, with the supply gain after trim at -25.1 dB at worst
+(ss_cold), start-up at 165.5 us (ss_hot) and hd2 at -45.2 dBc (ff_hot).

@@ -86,7 +86,7 @@ hawkecho_core is drawn by layout/core.py with gdstk from the kit's layers, and `
 
 ![layout](doc/plots/layout.png)
 
-The injector array runs along the core, one unit a column, with the source resistors above a band of code lines and the sinks and their resistors below. Main and replica units alternate, each bit's units are spread so that its centroid is at the array's middle, and the four master units and both RC resistors sit in the middle. The code buffers are at the left end and the dump holder at the right. The MIM capacitors lie over the resistor field above a met2 plane at vss, with Cq's top plate on in. The front end at the right end holds the TIA and replica inverters on a common centroid with end dummies, and Rf with the four 4·Rf segments interleaved. vdd and vss rings run on met3 and met4, and every pin is labelled at the edge.
+The injector array runs along the core, one unit a column, with the source resistors above a band of code lines and the sinks and their resistors below. Main and replica units alternate, each bit's units are spread so that its centroid is at the array's middle, and the four master units and both RC resistors sit in the middle. The code buffers are at the left end and the dump holder at the right. The MIM capacitors lie over the resistor field above a met2 plane at vss, with Cq's top plate on in. The front end at the right end holds the TIA and replica inverters on a common centroid with end dummies, and Rf with the four 4·Rf segments interleaved. The supply ring is vdd on met3 with vss on met4 above it, so every part reaches either rail from inside without a crossing, and every pin is labelled at the edge.
 
 | Core pin | Edge | Metal |
 |---|---|---|
