@@ -1,21 +1,7 @@
 hawkecho tia and replica loop gains from a tian probe at each feedback node
 .param code=16
 
-.include $ROOT/benches/levels.spice
-
-* supply, quiet voltage, bias current and code pins
-vsup vsrc 0 {vdd}
-rsup vsrc vdd 1
-vqsrc vqq 0 {vq_level}
-rvq vqq vq 1k
-iib vdd ibias 10u
-rib vdd ibias 10meg
-vc4 c4 0 {vdd*floor(code/16)}
-vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vc0 c0 0 {vdd*(code-2*floor(code/2))}
-vtrim trim 0 0
+.include $ROOT/benches/core_fixture.spice
 
 * core with each loop's feedback end and input apart, joined through the probes
 xcore vdd 0 in tiafb rin repfb vq c4 c3 c2 c1 c0 trim vtia vref hawkecho_core

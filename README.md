@@ -95,7 +95,7 @@ The injector array runs along the core, one unit a column, with the source resis
 | vq | top | met2 |
 | vdd, vss | ring | met3, met4 |
 
-The extracted wiring on in is about 0.48 pF, most of it the array's 1 mm in line and the MIM top plate's charge to its own bottom plate, against the 60 fF the schematic estimated. Cq was re-centred on it (47.4 um square), which leaves a quadrature part at the trimmed code of −0.041 at ss_cold and +0.045 at ff_hot (chain bench, extracted).
+The extracted wiring on in is about 0.48 pF (`signoff extract signoff/core.toml`), most of it the array's 1 mm in line and the MIM top plate's charge to its own bottom plate, against the 60 fF the schematic estimated. Cq was re-centred on it (47.4 um square), which leaves a quadrature part at the trimmed code of −0.041 at ss_cold and +0.045 at ff_hot (chain bench, extracted).
 
 ## Trim procedure
 
@@ -129,7 +129,7 @@ The project needs ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilat
 | cells/ | one SPICE subcircuit a file, with the reasons for sizes beside the devices |
 | rtl/ | trim engine and its d_cosim wrapper |
 | layout/ | gdstk script of the core and its parts (devices, passives, front end, injector array) |
-| benches/ | plain decks (ac, noise, hd2, loop, startup, core_ac), the shared fixture and levels, the chain and saturation benches and the figures script |
+| benches/ | plain decks (ac, noise, hd2, loop, startup, core_ac), the shared fixtures and levels, the chain and saturation benches and the figures script |
 | tools/ | gm/ID tables, measurements (DFT, crossings, phase margin, settling, band noise), plots, the layout picture |
 | tests/ | pytest tests, their cases, and the planted faults |
 | signoff/ | configurations (the channel, the drawn core, the crossings), the locked limits copy, pending |
