@@ -32,13 +32,12 @@ chain: all
 	signoff sim signoff/hawkecho.toml chain --corner tt --samples 0
 
 # datasheet plots and results table, from the last `signoff run signoff/hawkecho.toml` (make signoff)
-CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 RUN := build/signoff/hawkecho/spec
 plots:
 	test -f $(RUN)/values.csv || { echo "plots: run make signoff first" >&2; exit 1; }
-	$(PYTHON) tools/plots.py doc/plots $(RUN)/ac/tt $(foreach corner,$(CORNERS),$(RUN)/chain/$(corner))
+	$(PYTHON) tools/plots.py doc/plots $(RUN)
 	$(KLAYOUT_PYTHON) tools/layout_png.py build/gds/hawkecho_core.gds doc/plots/layout.png
-	$(PYTHON) tools/datasheet.py $(RUN)/values.csv doc/results.md signoff/hawkecho.limits.toml signoff/hawkecho.toml
+	$(PYTHON) tools/datasheet.py $(RUN) doc/results.md signoff/hawkecho.limits.toml signoff/hawkecho.toml
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Datasheet plots from signoff run folders.
 
-Usage: plots.py OUT AC_DIR CHAIN_DIR [CHAIN_DIR ...]
+Usage: plots.py OUT SPEC_DIR
 
-AC_DIR holds ac.txt of the ac bench; each CHAIN_DIR holds chain.log and
-search_corner.txt of a chain run, and is labelled by its folder name.
+SPEC_DIR is the spec folder of `signoff run signoff/hawkecho.toml`: ac/tt holds ac.txt,
+noise/CORNER holds noise.txt, chain/CORNER holds chain.log and search_corner.txt, and
+flow/tt holds the flow's own picture of the routed trim engine.
 """
 
 import importlib.util
@@ -16,6 +17,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -84,14 +86,78 @@ def search(out, chain_dir):
     figure.savefig(os.path.join(out, "search.png"), dpi=100)
 
 
+def noise_density(out, noise_dirs):
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for noise_dir in noise_dirs:
+        data = measure.read_wrdata(os.path.join(noise_dir, "noise.txt"))
+        axes.loglog(data["frequency"], [1e12 * value for value in data["inoise_spectrum"]], label=os.path.basename(noise_dir))
+    axes.axvspan(1e6, 10e6, color="0.9")
+    axes.set_yticks([2, 3, 5, 10, 20])
+    axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input current noise (pA/rtHz)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "noise.png"), dpi=100)
+
+
+def trim_period(out, chain_dir, period=3):
+    """One 1 us period of the tester's supply step, late in the search of bit 4."""
+    data = measure.read_wrdata(os.path.join(chain_dir, "search_corner.txt"))
+    chain = chain_bench()
+    clock = chain.CLOCK
+    first_rise = chain.CLOCK_DELAY + (chain.START_EDGE - 8 + 16 * (period - 1)) * clock
+    window = [(first_rise - clock <= time <= first_rise + 17 * clock) for time in data["time"]]
+    time = [(value - first_rise) / clock for value, keep in zip(data["time"], window) if keep]
+
+    def picked(name, scale=1.0):
+        return [scale * value for value, keep in zip(data[name], window) if keep]
+
+    figure, axes = plt.subplots(4, 1, figsize=(6, 5), sharex=True)
+    axes[0].plot(time, picked("v(vdd)"), linewidth=0.8)
+    axes[0].set_ylabel("vdd (V)")
+    axes[1].plot(time, picked("vdiff", 1e3), linewidth=0.8)
+    axes[1].set_ylabel("outp - outn (mV)")
+    axes[2].plot(time, picked("v(xdut.cmp_clk)"), linewidth=0.8, label="cmp_clk")
+    axes[2].plot(time, picked("v(xdut.cmp_rst)"), linewidth=0.8, label="cmp_rst")
+    axes[2].set_ylabel("V")
+    axes[2].legend(fontsize=7, loc="center right")
+    axes[3].plot(time, picked("v(dec)"), linewidth=0.8)
+    axes[3].set_ylabel("dec (V)")
+    axes[3].set_xlabel("clock of the period (62.5 ns)")
+    axes[3].set_xticks(range(0, 17, 2))
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "trim_period.png"), dpi=100)
+
+
+def routed_logic(out, flow_dir):
+    """The flow's picture of the routed engine, reduced to a small palette image."""
+    picture = os.path.join(flow_dir, "orfs", "reports", "sky130hd", "trim_engine", "base", "final_routing.webp.png")
+    with Image.open(picture) as image:
+        width = 400
+        height = round(image.height * width / image.width)
+        image.convert("RGB").resize((width, height), Image.LANCZOS).quantize(colors=32).save(
+            os.path.join(out, "trim_engine.png"), optimize=True
+        )
+
+
 def main():
-    if len(sys.argv) < 4:
+    if len(sys.argv) != 3:
         raise SystemExit(__doc__)
-    out, ac_dir, chain_dirs = sys.argv[1], sys.argv[2], sys.argv[3:]
+    out, spec_dir = sys.argv[1], sys.argv[2]
+    corners = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+    chain_dirs = [os.path.join(spec_dir, "chain", corner) for corner in corners]
     os.makedirs(out, exist_ok=True)
-    transimpedance(out, ac_dir)
+    transimpedance(out, os.path.join(spec_dir, "ac", "tt"))
     supply_gain(out, chain_dirs)
     search(out, chain_dirs[0])
+    trim_period(out, chain_dirs[0])
+    noise_density(out, [os.path.join(spec_dir, "noise", corner) for corner in corners])
+    routed_logic(out, os.path.join(spec_dir, "flow", "tt"))
 
 
 if __name__ == "__main__":
