@@ -5,9 +5,9 @@ VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid logic layout chain plots test pytest signoff clean
+.PHONY: all gmid logic layout model chain drift plots test pytest signoff clean
 
-all: gmid logic layout
+all: gmid logic layout model
 
 gmid: build/gmid/.done
 
@@ -28,8 +28,18 @@ build/gds/hawkecho_core.gds: $(wildcard layout/*.py)
 	mkdir -p build/gds
 	$(PYTHON) layout/core.py $@
 
+model: build/model/hawkecho.osdi
+
+build/model/hawkecho.osdi: model/hawkecho.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 chain: all
 	signoff sim signoff/hawkecho.toml chain --corner tt --samples 0
+
+# temperature drift of the code shipped at 27 C, on the model, into doc/drift.md
+drift: model
+	$(PYTHON) tools/drift.py doc/drift.md
 
 # datasheet plots and results table, from the last `signoff run signoff/hawkecho.toml` (make signoff)
 RUN := build/signoff/hawkecho/spec

@@ -258,3 +258,52 @@ the schematic alone, without the core's wire estimates (``signoff run`` on a
 scratch copy of signoff/hawkecho.toml without the core's layout key). Every
 binding row was met, with the supply gain after trim at -25.1 dB at worst
 (ss_cold), start-up at 165.5 us (ss_hot) and hd2 at -45.2 dBc (ff_hot).
+
+The model departed from the plan's equations
+--------------------------------------------
+
+The first fit of model/hawkecho.va to the plan's equations gave a negative Cq
+and Cin at ff_cold. Four points of the plan did not hold on the transistors
+(model bench, ``signoff sim signoff/hawkecho.toml model --corner CORNER`` on
+the extracted core).
+
+The quadrature term enters with a minus sign. With Zt = -Rf·G/(1 + G), a
+current s·Cq·(1 - x)·v into the input gives -s·Rf·G/(1 + G)·(Cq·(1 - x) - Cin·x)
+at the output, and the transistors agree with that sign.
+
+The loop gain G is 29 to 44 over the corners, not the 10 of the cancellation
+budget, so x at the null is close to k (about 0.48).
+
+The units' current lags or leads the supply by a few nanoseconds (-2.6 to
++1.7 ns), from the pfet's own capacitance to the supply and the sink's
+filtered gate. One parameter, unit_delay, adds gi·delay to the quadrature
+term, and with it Cq (5.6 to 6.8 pF) and Cin (6.6 to 7.0 pF, the transducer
+and the inverter's input) fit at every corner.
+
+The input noise rises above a few MHz because the inverter's voltage noise
+acts across the input's capacitance. A white voltage source (about 2.7 nV/rtHz)
+across Cq + Cin gives a band average of 2.32 pA/rtHz at tt against 2.38 on the
+transistors.
+
+The two poles of Zt are a complex pair (Q about 0.55), the input's time
+constant Rf·Ct/(1 + G) with the inverter's output pole, and the supply terms do
+not pass through them, since x already carries the loop's lag. The fitted
+post-amplifier pole (52 MHz) lies below its -3 dB point (about 90 MHz),
+because the pair has more phase lag than one pole gives, and the fit is made
+up to 10 MHz, where the channel is used.
+
+The agreement is then 0.05 to 0.21 dB over the codes above -45 dB at the five
+corners. The planted model fault was first aimed at the bandwidth row, but a
+decade-wide detector coupling capacitor and loads drawn in 0.35 um poly both
+left the bandwidth above 18 MHz. The fault is the post-amplifier's loads a
+decade long, which pushes the pair into triode (fitted gain 2.0 at tt falls to
+0.03) and fails the transimpedance row at every corner.
+
+Thin hold slack of the trim engine
+----------------------------------
+
+The first flow run, with HOLD_SLACK_MARGIN at 0.1 ns, left 0.107 ns of hold
+slack at the fast corner (ff_n40C_1v95 with the 5% derate, path trial[0] to
+trial[0]). The margin was raised to 0.2 ns, which gives 0.199 ns
+(``signoff sim signoff/hawkecho.toml flow --corner tt``). Setup slack at the
+slow corner (ss_100C_1v60) is 45.6 ns of the 62.5 ns period.
