@@ -2,7 +2,6 @@
 
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -15,6 +14,7 @@ import chain  # noqa: E402
 from tools import measure  # noqa: E402
 
 MODEL_SOURCE = os.path.join(ROOT, "model", "hawkecho.va")
+MODEL_OSDI = os.path.join(ROOT, "build", "model", "hawkecho.osdi")
 
 FREQUENCY = 1e6
 SUPPLY_CODES = (0, 16, 31)
@@ -407,12 +407,13 @@ def run_session(run_dir, name, text):
         raise BenchError(str(error)) from None
 
 
-def compile_model(run_dir):
-    osdi = os.path.join(run_dir, "hawkecho.osdi")
-    result = subprocess.run(["openvaf", MODEL_SOURCE, "-o", osdi], capture_output=True, text=True)
-    if result.returncode != 0 or not os.path.isfile(osdi):
-        raise BenchError(f"openvaf failed on {MODEL_SOURCE}: {result.stdout[-400:]} {result.stderr[-400:]}")
-    return osdi
+def compiled_model():
+    """The model that `make model` compiled, refused if missing or older than its source."""
+    if not os.path.isfile(MODEL_OSDI):
+        raise BenchError(f"{MODEL_OSDI} is missing; run make model")
+    if os.path.getmtime(MODEL_OSDI) < os.path.getmtime(MODEL_SOURCE):
+        raise BenchError(f"{MODEL_OSDI} is older than {MODEL_SOURCE}; run make model")
+    return MODEL_OSDI
 
 
 def characterise(run_dir, header, netlist, vdd):
@@ -474,7 +475,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    osdi = compile_model(run_dir)
+    osdi = compiled_model()
     parameters = characterise(run_dir, header, netlist, vdd)
 
     model = sweep(run_session(run_dir, "model", model_deck(osdi, parameters, vdd)), "@model")

@@ -114,7 +114,9 @@ Review of the plan
      - medium
      - Counted in, and faults aimed at short benches.
      - The CI wall time is measured at each landing. ``bash .ci/run`` on a
-       fresh clone of main took 654 s of wall time on 8 cores and passed.
+       fresh clone of main took 654 s of wall time on 8 cores and passed
+       with the first cut, and 933 s once the model, logic and flow benches
+       and their faults were in (three configurations, all SIGNOFF PASS).
    * - 10
      - A shipped part keeps the code found at 27 C, but the chain bench
        searched again at each corner's temperature, so psr and function used
@@ -189,11 +191,12 @@ Review of the layout plan
 -------------------------
 
 The layout plan was read against the landed cells and benches and the sign-off
-command's notes on drawn blocks, with hand arithmetic. Case L3 belongs to the
-logic bench and is entered with it. The results below come from ``signoff run
-signoff/core.toml`` (DRC, LVS and the core's own row at tt, ss_cold and
-ff_hot, SIGNOFF PASS) and from ``signoff run signoff/hawkecho.toml``, whose
-rows simulate the core's extraction.
+command's notes on drawn blocks, with hand arithmetic. The results below come
+from ``signoff run signoff/core.toml`` (DRC, LVS and the core's own row at tt,
+ss_cold and ff_hot, SIGNOFF PASS) and from ``signoff run
+signoff/hawkecho.toml``, whose rows simulate the core's extraction. Case L3
+was entered with the logic bench, from the SIGNOFF PASS run that the datasheet
+quotes.
 
 .. list-table::
    :header-rows: 1
@@ -222,6 +225,17 @@ rows simulate the core's extraction.
      - LVS matches. Quadrature part at the trimmed code on the extraction,
        -0.041 at ss_cold and +0.045 at ff_hot (chain bench, signoff sim).
        psr after trim -25.6 dB at worst (ff_hot), -27.7 dB at ss_cold.
+   * - L3
+     - A logic bench that counts searches ending more than one code from the
+       behavioural null cannot catch a vote rule that keeps on two of four,
+       since a changed tie moves the result by exactly one code.
+     - medium-high
+     - The bench compares every search bit for bit, final and intermediate
+       codes, with a reference search fed the same decisions, and drives
+       every 2 to 2 tie on every bit.
+     - logic_bench: 0 failures over 672 searches and 160 directed patterns.
+       The planted fault vote_two_of_four is caught with 197 failures, 60 of
+       them the directed ties.
    * - L4
      - Without fb, rin and rfb as core pins, the top cannot join each loop's
        feedback end to its input, and the start-up probe of the replica's

@@ -19,6 +19,15 @@ def model(monkeypatch):
     return module
 
 
+@pytest.fixture
+def osdi(tmp_path):
+    """The model compiled from its source into the test's own folder."""
+    path = tmp_path / "hawkecho.osdi"
+    result = subprocess.run(["openvaf", os.path.join(ROOT, "model", "hawkecho.va"), "-o", str(path)], capture_output=True, text=True)
+    assert result.returncode == 0 and path.is_file(), result.stdout + result.stderr
+    return str(path)
+
+
 # a channel with round numbers, close to the typical corner
 CHANNEL = {
     "rf": 10e3,
@@ -226,9 +235,8 @@ def test_log_reader_refuses_garbled_and_missing_lines(model):
 
 # the compiled model against its equations
 
-def test_compiled_model_follows_its_equations(model, tmp_path):
+def test_compiled_model_follows_its_equations(model, osdi, tmp_path):
     parameters = dict(CHANNEL, vdd_nominal=1.8, vin=0.66, vcm=0.18, gain=2.0, pole=52e6, noise_white=1.7e-12, noise_corner=500e3, noise_voltage=1.8e-9)
-    osdi = model.compile_model(str(tmp_path))
     deck = model.model_deck(osdi, parameters, 1.8)
     gains = model.sweep(model.run_session(str(tmp_path), "model", deck), "@model")
 
@@ -239,9 +247,8 @@ def test_compiled_model_follows_its_equations(model, tmp_path):
         assert gains[code] == pytest.approx(post * expected[code], rel=1e-5, abs=1e-9), code
 
 
-def test_compiled_model_transimpedance_and_noise(model, tmp_path):
+def test_compiled_model_transimpedance_and_noise(model, osdi, tmp_path):
     parameters = dict(CHANNEL, vdd_nominal=1.8, vin=0.66, vcm=0.18, gain=2.0, pole=52e6, noise_white=1.7e-12, noise_corner=500e3, noise_voltage=1.8e-9)
-    osdi = model.compile_model(str(tmp_path))
     values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
     deck = "\n".join(
         [
@@ -287,10 +294,19 @@ def test_compiled_model_transimpedance_and_noise(model, tmp_path):
         assert density == pytest.approx(expected, rel=1e-3)
 
 
-def test_missing_model_source_fails(model, tmp_path, monkeypatch):
-    monkeypatch.setattr(model, "MODEL_SOURCE", str(tmp_path / "absent.va"))
+def test_missing_compiled_model_fails(model, tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "MODEL_OSDI", str(tmp_path / "absent.osdi"))
     with pytest.raises(model.BenchError):
-        model.compile_model(str(tmp_path))
+        model.compiled_model()
+
+
+def test_stale_compiled_model_fails(model, tmp_path, monkeypatch):
+    stale = tmp_path / "hawkecho.osdi"
+    stale.write_bytes(b"")
+    os.utime(stale, (0, 0))
+    monkeypatch.setattr(model, "MODEL_OSDI", str(stale))
+    with pytest.raises(model.BenchError):
+        model.compiled_model()
 
 
 # drift record

@@ -57,7 +57,7 @@ The waveforms come from the chain bench at tt (extracted core, engine in d_cosim
 
 ## Electrical characteristics
 
-Every figure below comes from one run of `signoff run signoff/hawkecho.toml` on the project as committed with this datasheet (SIGNOFF PASS, 18 min 53 s on 8 cores), from which `make plots` wrote doc/results.md and the plots, unless the table says otherwise. "Extracted" means that the core was simulated from its Magic extraction (capacitance only) with the post-amplifier, bias, detector and kit cells on their schematics with estimated wire loads; signoff itself labels these rows "on the schematic" because not every block is drawn. Corners are tt (1.8 V, 27 C) and ss and ff at 0 and 85 C, with 1.71 V at ss and 1.89 V at ff and the resistors and capacitors high at ss and low at ff.
+Every figure below comes from one run of `signoff run signoff/hawkecho.toml` on the tree committed as 2441a56 (SIGNOFF PASS, 18 min 53 s on 8 cores), from which `make plots` wrote doc/results.md and the plots, unless the table says otherwise. "Extracted" means that the core was simulated from its Magic extraction (capacitance only) with the post-amplifier, bias, detector and kit cells on their schematics with estimated wire loads; signoff itself labels these rows "on the schematic" because not every block is drawn. Corners are tt (1.8 V, 27 C) and ss and ff at 0 and 85 C, with 1.71 V at ss and 1.89 V at ff and the resistors and capacitors high at ss and low at ff.
 
 | Parameter | Limit | tt | Worst | Where | Netlist |
 |---|---|---|---|---|---|
