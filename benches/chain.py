@@ -241,8 +241,8 @@ def deck(header, netlist, cells_file, control_lines):
         f".include {cells_file}",
         f".include {os.path.join(ROOT, 'cells', 'hawkecho.spice')}",
         "",
-        "xdut vdd 0 in outp outn ibias vq trim cin4 cin3 cin2 cin1 cin0",
-        "+ eng4 eng3 eng2 eng1 eng0 eng_clk eng_rst dec hawkecho",
+        "xdut vdd 0 in outp outn ibias vq trim cin4 cin3 cin2 cin1 cin0 qin4 qin3 qin2 qin1 qin0",
+        "+ eng4 eng3 eng2 eng1 eng0 qeng4 qeng3 qeng2 qeng1 qeng0 eng_clk eng_rst dec hawkecho",
         "",
         "* supply at the corner, with the tester's steps and the ripple in series",
         "vsup base 0 dc {vdd} ac 1",
@@ -266,6 +266,8 @@ def deck(header, netlist, cells_file, control_lines):
     ]
     for bit in (4, 3, 2, 1, 0):
         lines += [f"vcin{bit} cinq{bit} 0 dc 0", f"rcin{bit} cinq{bit} cin{bit} 100"]
+    for bit in (4, 3, 2, 1, 0):
+        lines += [f"vqin{bit} qinq{bit} 0 dc 0", f"rqin{bit} qinq{bit} qin{bit} 100"]
     lines += [
         "vtrim trimq 0 dc 0 pwl(0 0 1 0)",
         "rtrim trimq trim 100",
@@ -280,14 +282,17 @@ def deck(header, netlist, cells_file, control_lines):
         "* trim engine",
         "alogic_in [clk rst_n trim dec] [lclk lrst ltrim ldec] to_logic",
         ".model to_logic adc_bridge(in_low=0.9 in_high=0.9)",
-        "aengine [lclk lrst ltrim ldec] [lcode4 lcode3 lcode2 lcode1 lcode0 lcmp_clk lcmp_rst ldone] engine",
+        "aengine [lclk lrst ltrim ldec] [lcode4 lcode3 lcode2 lcode1 lcode0 lqcode4 lqcode3 lqcode2 lqcode1 lqcode0"
+        " lcmp_clk lcmp_rst ldone] engine",
         f'.model engine d_cosim(simulation="{LOGIC}")',
-        "alogic_out [lcode4 lcode3 lcode2 lcode1 lcode0 lcmp_clk lcmp_rst ldone]"
-        " [dcode4 dcode3 dcode2 dcode1 dcode0 dcmp_clk dcmp_rst done] from_logic",
+        "alogic_out [lcode4 lcode3 lcode2 lcode1 lcode0 lqcode4 lqcode3 lqcode2 lqcode1 lqcode0 lcmp_clk lcmp_rst ldone]"
+        " [dcode4 dcode3 dcode2 dcode1 dcode0 dqcode4 dqcode3 dqcode2 dqcode1 dqcode0 dcmp_clk dcmp_rst done] from_logic",
         f".model from_logic dac_bridge(out_low=0 out_high={LOGIC_HIGH:g})",
     ]
     for bit in (4, 3, 2, 1, 0):
         lines.append(f"rcode{bit} dcode{bit} eng{bit} 100")
+    for bit in (4, 3, 2, 1, 0):
+        lines.append(f"rqcode{bit} dqcode{bit} qeng{bit} 100")
     lines += [
         "rcmp_clk dcmp_clk eng_clk 100",
         "rcmp_rst dcmp_rst eng_rst 100",

@@ -6,7 +6,7 @@ hawkecho core transimpedance from in to vtia - vref at code 16, loaded by the po
 .include $ROOT/benches/core_fixture.spice
 
 * core with each loop closed as the top closes it
-xcore vdd 0 in in rin rin vq c4 c3 c2 c1 c0 trim vtia vref hawkecho_core
+xcore vdd 0 in in rin rin vq c4 c3 c2 c1 c0 q4 q3 q2 q1 q0 trim vtia vref hawkecho_core
 
 * transducer and signal, post-amplifier as the load
 ctrans in 0 5p

@@ -4,7 +4,7 @@ hawkecho tia and replica loop gains from a tian probe at each feedback node
 .include $ROOT/benches/core_fixture.spice
 
 * core with each loop's feedback end and input apart, joined through the probes
-xcore vdd 0 in tiafb rin repfb vq c4 c3 c2 c1 c0 trim vtia vref hawkecho_core
+xcore vdd 0 in tiafb rin repfb vq c4 c3 c2 c1 c0 q4 q3 q2 q1 q0 trim vtia vref hawkecho_core
 
 * probes, voltage in series and current into the gate side
 vtiaprobe in tiafb dc 0 ac 0

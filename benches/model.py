@@ -245,7 +245,7 @@ def core_deck(header, netlist, vdd):
         f".include {header}",
         f".include {netlist}",
         "",
-        "xcore vdd 0 in in rin rin vq c4 c3 c2 c1 c0 trim vtia vref hawkecho_core",
+        "xcore vdd 0 in in rin rin vq c4 c3 c2 c1 c0 q4 q3 q2 q1 q0 trim vtia vref hawkecho_core",
         "xpost vdd 0 vtia vref outp outn nbias ncas hawkecho_postamp",
         "xbias vdd 0 ibias nbias ncas vrst hawkecho_bias",
         "xdet vdd 0 outp outn vrst 0 vdd dec hawkecho_detector",
@@ -256,6 +256,7 @@ def core_deck(header, netlist, vdd):
         "vtrim trim 0 0",
         *supply_and_bias(vdd),
         *code_sources("vdd"),
+        *[f"vq{bit} q{bit} 0 {vdd * ((16 >> bit) & 1):g}" for bit in (4, 3, 2, 1, 0)],
         "",
     ]
     # no save list, since .noise writes nothing under one
@@ -371,7 +372,9 @@ def transistor_deck(header, netlist, cells_file, vdd):
         f".include {cells_file}",
         f".include {os.path.join(ROOT, 'cells', 'hawkecho.spice')}",
         "",
-        "xdut vdd 0 in outp outn ibias vq trim cin4 cin3 cin2 cin1 cin0 0 0 0 0 0 0 0 dec hawkecho",
+        "xdut vdd 0 in outp outn ibias vq trim cin4 cin3 cin2 cin1 cin0 qin4 qin3 qin2 qin1 qin0"
+        " 0 0 0 0 0 0 0 0 0 0 0 0 dec hawkecho",
+        *[f"vq{bit} qin{bit} 0 {vdd * ((16 >> bit) & 1):g}" for bit in (4, 3, 2, 1, 0)],
         f"ctrans in 0 {TRANSDUCER}",
         f"cloadp outp 0 {ADC_LOAD}",
         f"cloadn outn 0 {ADC_LOAD}",

@@ -9,12 +9,13 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import chain  # noqa: E402
 
-CORE_CELLS = ("tia", "injector", "replica", "core")
+CORE_CELLS = ("tia", "injector", "quadrature", "replica", "core")
 INJECTORS = ("xcore.xinj", "xcore.xrep.xinj")
 UNIT_DEVICES = (("xp", "sky130_fd_pr__pfet_01v8"), ("xn", "sky130_fd_pr__nfet_01v8"))
 MASTER = "xcore.xsink"
 MASTER_COPIES = 4
 CODE = 16
+QCODE = 16
 
 
 def injector_units():
@@ -62,7 +63,7 @@ def deck(header, netlist, vdd, temp):
         f".include {netlist}",
         *[f".include {os.path.join(ROOT, 'cells', name + '.spice')}" for name in CORE_CELLS],
         "",
-        "xcore vdd 0 in in rin rin vq c4 c3 c2 c1 c0 trim vtia vref hawkecho_core",
+        "xcore vdd 0 in in rin rin vq c4 c3 c2 c1 c0 q4 q3 q2 q1 q0 trim vtia vref hawkecho_core",
         "xpost vdd 0 vtia vref outp outn nbias ncas hawkecho_postamp",
         "xbias vdd 0 ibias nbias ncas vrst hawkecho_bias",
         "",
@@ -78,6 +79,8 @@ def deck(header, netlist, vdd, temp):
     ]
     for bit, level in zip((4, 3, 2, 1, 0), chain.code_levels(CODE, vdd)):
         lines.append(f"vc{bit} c{bit} 0 {level:g}")
+    for bit, level in zip((4, 3, 2, 1, 0), chain.code_levels(QCODE, vdd)):
+        lines.append(f"vq{bit} q{bit} 0 {level:g}")
     lines += [
         "",
         ".control",
