@@ -35,11 +35,18 @@ CLOCK_DELAY = 31.25e-9
 RESET_RELEASE = 100e-9
 PRE_PERIODS = 1
 START_EDGE = 8 + 16 * PRE_PERIODS + 4
-DONE_EDGE = START_EDGE + 20 * 16 + 1
+
+# the in-phase code is final at clock 9 of period 20, and done rises at clock 2 of period 41
+INPHASE_EDGE = START_EDGE + 20 * 16 + 1
+DONE_EDGE = START_EDGE + 41 * 16 - 6
 SUPPLY_LOW = 1.72
 SUPPLY_HIGH = 1.88
-SUPPLY_EDGE = 10e-9
+SUPPLY_RAMP = CLOCK
 LOGIC_HIGH = 1.8
+
+# quadrature sweep and the trimmed supply gain across the echo band
+QUADRATURE_FREQUENCY = 5e6
+BAND = (0.3e6, 1e6, 3e6, 5e6)
 
 # trimmed run
 POWER_WINDOW = (0.2e-6, 1.2e-6)
@@ -52,9 +59,13 @@ DFT_WINDOW = (1e-6, 3e-6)
 # code pins during a search, the engine's first trial, so that the replica's reference
 # has settled where the search starts
 SEARCH_CODE_IN = 16
-
+SEARCH_QCODE_IN = 16
 
 LINE_LETS = [f"let line{bit} = v(xdut.code{bit})" for bit in (4, 3, 2, 1, 0)]
+QLINE_LETS = [f"let qline{bit} = v(xdut.qcode{bit})" for bit in (4, 3, 2, 1, 0)]
+LINES_ECHO = "$&line4 $&line3 $&line2 $&line1 $&line0"
+QLINES_ECHO = "$&qline4 $&qline3 $&qline2 $&qline1 $&qline0"
+RTL = [os.path.join(ROOT, "rtl", name) for name in ("trim_engine.sv", "hawkecho_logic.v")]
 
 
 class BenchError(RuntimeError):
@@ -65,21 +76,23 @@ def edge_time(edge):
     return CLOCK_DELAY + edge * CLOCK
 
 
-def supply_steps(vdd):
-    """PWL of the tester's step source, in series with the corner's vdd.
+def supply_steps(vdd, last_edge):
+    """PWL of the tester's supply steps, in series with the corner's vdd.
 
-    The operating point sits at the middle of the step so the slow filters in the
-    core start near their average instead of at the low supply.
+    Each edge is a ramp of one clock centred on its clock edge, so the supply passes
+    1.80 V at the middle of both ramps. The operating point sits at the middle of the
+    step so the slow filters in the core start near their average instead of at the
+    low supply.
     """
     middle = 0.5 * (SUPPLY_LOW + SUPPLY_HIGH)
     points = [(0.0, middle - vdd)]
     level = middle
     first_rise = START_EDGE - 8 - 16 * PRE_PERIODS
-    for edge in range(first_rise, DONE_EDGE + 16, 8):
+    for edge in range(first_rise, last_edge + 16, 8):
         target = SUPPLY_HIGH if (edge - first_rise) % 16 == 0 else SUPPLY_LOW
         time = edge_time(edge)
-        points.append((time, level - vdd))
-        points.append((time + SUPPLY_EDGE, target - vdd))
+        points.append((time - SUPPLY_RAMP / 2, level - vdd))
+        points.append((time + SUPPLY_RAMP / 2, target - vdd))
         level = target
     return points
 
@@ -112,25 +125,40 @@ def standard_cells(netlist_text):
     return "\n\n".join(blocks) + "\n"
 
 
-def search_block(label, vdd, temp):
-    stop = edge_time(DONE_EDGE) + 200e-9
+def search_block(label, vdd, temp, quadrature):
+    """The engine's search in the session's first transient.
+
+    With quadrature False the transient ends once the in-phase code is final, which is
+    all that the search at the corner's own temperature needs.
+    """
+    last_edge = DONE_EDGE if quadrature else INPHASE_EDGE
+    stop = edge_time(last_edge) + 200e-9
     lines = [
         f"option temp={temp:g}",
-        f"alter @vstep[pwl] = {pwl_vector(supply_steps(vdd))}",
+        f"alter @vstep[pwl] = {pwl_vector(supply_steps(vdd, last_edge))}",
         f"alter @vtrim[pwl] = {pwl_vector(trim_rise())}",
         f"tran 0.5n {stop:.6g} 0 5n",
-        f"meas tran {label}_done when v(done)=0.9 rise=1",
     ]
     for bit in (4, 3, 2, 1, 0):
         lines.append(f"meas tran {label}_bit{bit} find v(eng{bit}) at={stop:.6g}")
-    lines += [
-        f"let {label}_code = 16*({label}_bit4 gt 0.9) + 8*({label}_bit3 gt 0.9) + 4*({label}_bit2 gt 0.9)"
-        f" + 2*({label}_bit1 gt 0.9) + ({label}_bit0 gt 0.9)",
-        f'echo "@search {label} $&{label}_code $&{label}_done"',
-    ]
-    # keep the code in variables, since the vectors go with the plot
+    lines.append(f"let {label}_code = " + " + ".join(f"{1 << bit}*({label}_bit{bit} gt 0.9)" for bit in (4, 3, 2, 1, 0)))
+    if quadrature:
+        lines.append(f"meas tran {label}_done when v(done)=0.9 rise=1")
+        for bit in (4, 3, 2, 1, 0):
+            lines.append(f"meas tran {label}_qbit{bit} find v(qeng{bit}) at={stop:.6g}")
+        lines.append(f"let {label}_qcode = " + " + ".join(f"{1 << bit}*({label}_qbit{bit} gt 0.9)" for bit in (4, 3, 2, 1, 0)))
+        lines.append(f'echo "@search {label} $&{label}_code $&{label}_qcode $&{label}_done"')
+    else:
+        lines += [
+            f"meas tran {label}_done_level find v(done) at={stop:.6g}",
+            f'echo "@inphase {label} $&{label}_code $&{label}_done_level"',
+        ]
+
+    # keep the codes in variables, since the vectors go with the plot
     for bit in (4, 3, 2, 1, 0):
         lines += [f"let level = {vdd:g}*({label}_bit{bit} gt 0.9)", f"set {label}_level{bit} = $&level"]
+        if quadrature:
+            lines += [f"let level = {vdd:g}*({label}_qbit{bit} gt 0.9)", f"set {label}_qlevel{bit} = $&level"]
     lines += [
         "let vdiff = v(outp)-v(outn)",
         f"wrdata search_{label}.txt v(vdd) vdiff v(xdut.cmp_clk) v(xdut.cmp_rst) v(dec) v(done)",
@@ -145,8 +173,37 @@ def apply_code_lines(label):
     return [f"alter vcin{bit} dc = ${label}_level{bit}" for bit in (4, 3, 2, 1, 0)]
 
 
+def apply_qcode_lines(label):
+    return [f"alter vqin{bit} dc = ${label}_qlevel{bit}" for bit in (4, 3, 2, 1, 0)]
+
+
 def code_pin_lines(code, vdd):
     return [f"alter vcin{bit} dc = {level:g}" for bit, level in zip((4, 3, 2, 1, 0), code_levels(code, vdd))]
+
+
+def qcode_pin_lines(qcode, vdd):
+    return [f"alter vqin{bit} dc = {level:g}" for bit, level in zip((4, 3, 2, 1, 0), code_levels(qcode, vdd))]
+
+
+def supply_gain_lines(tag, frequency):
+    return [
+        f"ac lin 1 {frequency:g} {frequency:g}",
+        "let gain = (v(outp)-v(outn))/v(vdd)",
+        "let inphase = real(gain)",
+        "let quadrature = imag(gain)",
+        f'echo "{tag} $&inphase $&quadrature"',
+        "destroy all",
+    ]
+
+
+def quadrature_sweep(label, vdd):
+    """32 quadrature codes at 5 MHz with trim low, at the in-phase code the search found."""
+    lines = apply_code_lines(label)
+    for qcode in range(32):
+        lines += qcode_pin_lines(qcode, vdd)
+        lines += ["op", *QLINE_LETS, f'echo "@qlines {qcode} {QLINES_ECHO}"']
+        lines += supply_gain_lines(f"@qsweep {qcode}", QUADRATURE_FREQUENCY)
+    return lines
 
 
 def fingerprint_lines(temp):
@@ -167,55 +224,56 @@ def session_start():
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(outp) v(outn) v(vdd) v(supply) v(dec) v(done) v(eng4) v(eng3) v(eng2) v(eng1) v(eng0)"
-        " v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.cmp_clk) v(xdut.cmp_rst)",
+        " v(qeng4) v(qeng3) v(qeng2) v(qeng1) v(qeng0)"
+        " v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)"
+        " v(xdut.qcode4) v(xdut.qcode3) v(xdut.qcode2) v(xdut.qcode1) v(xdut.qcode0) v(xdut.cmp_clk) v(xdut.cmp_rst)",
     ]
 
 
 def control_shipping(vdd, temp):
-    """The search a production tester makes at the shipping temperature, the first transient of its session."""
+    """The search a production tester makes at the shipping temperature, the first transient
+    of its session, and the quadrature sweep at the same temperature."""
     lines = session_start() + fingerprint_lines(temp)
-    lines += code_pin_lines(SEARCH_CODE_IN, vdd)
-    lines += search_block("shipped", vdd, SHIP_TEMP)
+    lines += code_pin_lines(SEARCH_CODE_IN, vdd) + qcode_pin_lines(SEARCH_QCODE_IN, vdd)
+    lines += search_block("shipped", vdd, SHIP_TEMP, quadrature=True)
+    lines += quadrature_sweep("shipped", vdd)
     lines += ['echo "@end"', ".endc"]
     return lines
 
 
-def control(vdd, temp, code_shipped):
+def control(vdd, temp, shipped):
+    """The chain at the corner: code sweep, search, and the channel trimmed with the codes it ships with.
+
+    shipped is None at the shipping temperature, where this session's own search finds both
+    codes; elsewhere it is the (code, qcode) pair found by the shipping session.
+    """
     lines = session_start() + fingerprint_lines(temp)
 
-    # code sweep with trim low
+    # code sweep with trim low, quadrature code at mid-scale
+    lines += qcode_pin_lines(SEARCH_QCODE_IN, vdd)
     for code in range(32):
         lines += code_pin_lines(code, vdd)
-        lines += [
-            "op",
-            *LINE_LETS,
-            f'echo "@lines {code} $&line4 $&line3 $&line2 $&line1 $&line0"',
-            "ac lin 1 1meg 1meg",
-            "let gain = (v(outp)-v(outn))/v(vdd)",
-            "let inphase = real(gain)",
-            "let quadrature = imag(gain)",
-            f'echo "@sweep {code} $&inphase $&quadrature"',
-            "destroy all",
-        ]
+        lines += ["op", *LINE_LETS, f'echo "@lines {code} {LINES_ECHO}"']
+        lines += supply_gain_lines(f"@sweep {code}", RIPPLE_FREQUENCY)
 
-    # search at the corner, the one transient with the engine in this session
-    lines += code_pin_lines(SEARCH_CODE_IN, vdd)
-    lines += search_block("corner", vdd, temp)
-
-    # trimmed channel at the code the part ships with
-    if code_shipped is None:
-        lines += apply_code_lines("corner")
+    # search, the one transient with the engine in this session
+    lines += code_pin_lines(SEARCH_CODE_IN, vdd) + qcode_pin_lines(SEARCH_QCODE_IN, vdd)
+    if shipped is None:
+        lines += search_block("corner", vdd, temp, quadrature=True)
+        lines += quadrature_sweep("corner", vdd)
+        lines += apply_code_lines("corner") + apply_qcode_lines("corner")
     else:
-        lines += code_pin_lines(code_shipped, vdd)
+        lines += search_block("corner", vdd, temp, quadrature=False)
+        lines += code_pin_lines(shipped[0], vdd) + qcode_pin_lines(shipped[1], vdd)
+
+    # trimmed channel across the band
+    lines += ["op", *LINE_LETS, *QLINE_LETS, f'echo "@trimlines {LINES_ECHO} {QLINES_ECHO}"']
+    for frequency in BAND:
+        lines += supply_gain_lines(f"@band {frequency:g}", frequency)
     lines += [
-        "op",
-        *LINE_LETS,
-        'echo "@trimlines $&line4 $&line3 $&line2 $&line1 $&line0"',
-        "ac lin 1 1meg 1meg",
+        "ac dec 20 10k 10meg",
         "let gain = (v(outp)-v(outn))/v(vdd)",
-        "let inphase = real(gain)",
-        "let quadrature = imag(gain)",
-        'echo "@trim $&inphase $&quadrature"',
+        "wrdata supply_gain.txt gain",
         "destroy all",
         f"tran 0.5n {POWER_WINDOW[1]:.6g} 0 5n",
         "let power = v(vdd)*(v(supply)-v(vdd))",
@@ -310,9 +368,12 @@ TAGS = {
     "@fingerprint": (False, 1),
     "@lines": (False, 6),
     "@sweep": (False, 3),
-    "@search": (True, 2),
-    "@trimlines": (False, 5),
-    "@trim": (False, 2),
+    "@qlines": (False, 6),
+    "@qsweep": (False, 3),
+    "@search": (True, 3),
+    "@inphase": (True, 2),
+    "@trimlines": (False, 10),
+    "@band": (False, 3),
 }
 
 
@@ -355,63 +416,107 @@ def check_log(log):
         raise BenchError("ngspice stopped before the end of the session")
 
 
-def results(run_dir, log, vdd, temp):
-    figures = []
-
-    sweep_rows, line_rows = tagged(log, "@sweep"), tagged(log, "@lines")
+def code_sweep(log, sweep_tag, lines_tag, vdd):
+    """Supply gain against code from a 32-point sweep, each point's applied code lines checked."""
+    sweep_rows, line_rows = tagged(log, sweep_tag), tagged(log, lines_tag)
     sweep = {int(row[0]): complex(row[1], row[2]) for row in sweep_rows}
     applied = {int(row[0]): row[1:] for row in line_rows}
     if len(sweep_rows) != 32 or len(line_rows) != 32 or sorted(sweep) != list(range(32)) or sorted(applied) != list(range(32)):
-        raise BenchError("the code sweep is incomplete")
+        raise BenchError(f"the {sweep_tag[1:]} is incomplete")
     for code in range(32):
-        levels = applied[code]
-        print(f"code {code:2d} applied " + " ".join(f"{level:.3f}" for level in levels))
-        if decode(levels, vdd) != code:
-            raise BenchError(f"code {code} applied as {decode(levels, vdd)}")
+        if decode(applied[code], vdd) != code:
+            raise BenchError(f"{sweep_tag[1:]} code {code} applied as {decode(applied[code], vdd)}")
+    return sweep, applied
+
+
+def decibels(gain):
+    if abs(gain) == 0:
+        raise BenchError("a supply gain is exactly zero")
+    return 20 * math.log10(abs(gain))
+
+
+def results(run_dir, log, vdd, temp):
+    figures = []
+
+    # in-phase sweep at 1 MHz
+    sweep, applied = code_sweep(log, "@sweep", "@lines", vdd)
+    for code in range(32):
+        print(f"code {code:2d} applied " + " ".join(f"{level:.3f}" for level in applied[code]))
     magnitude = {code: abs(gain) for code, gain in sweep.items()}
     code_best = min(magnitude, key=magnitude.get)
     figures += [
         ("code_best", code_best),
-        ("psr_best_db", 20 * math.log10(magnitude[code_best])),
-        ("psr_mid_db", 20 * math.log10(magnitude[16])),
+        ("psr_best_db", decibels(sweep[code_best])),
+        ("psr_mid_db", decibels(sweep[16])),
     ]
     for code in range(32):
-        print(f"code {code:2d} psr {20 * math.log10(magnitude[code]):8.2f} dB")
+        print(f"code {code:2d} psr {decibels(sweep[code]):8.2f} dB")
 
-    searches = {row[0]: row[1:] for row in tagged(log, "@search")}
+    # searches: both phases at the shipping temperature, the in-phase phase at the corner's
+    full = {row[0]: row[1:] for row in tagged(log, "@search")}
+    partial = {row[0]: row[1:] for row in tagged(log, "@inphase")}
     expected_done = edge_time(DONE_EDGE)
-    for label, (code, done) in searches.items():
+    for label, (code, qcode, done) in full.items():
         if abs(done - expected_done) > 20e-9:
             raise BenchError(f"search {label}: done at {done * 1e6:.4f} us, expected {expected_done * 1e6:.4f} us")
-    if "corner" not in searches:
+    for label, (code, done_level) in partial.items():
+        if done_level > 0.5 * LOGIC_HIGH:
+            raise BenchError(f"search {label}: done is already high when the in-phase code is read")
+    if "corner" in full:
+        code_found = int(full["corner"][0])
+    elif "corner" in partial:
+        code_found = int(partial["corner"][0])
+    else:
         raise BenchError("the search gave no code")
-    code_found = int(searches["corner"][0])
-    code_shipped = int(searches["shipped"][0]) if "shipped" in searches else code_found
-    if abs(temp - SHIP_TEMP) > 0.01 and "shipped" not in searches:
-        raise BenchError("the search at the shipping temperature gave no code")
+    shipping = abs(temp - SHIP_TEMP) <= 0.01
+    label = "corner" if shipping else "shipped"
+    if label not in full:
+        raise BenchError(f"the search at the shipping temperature gave no {'codes' if shipping else 'code'}")
+    code_shipped, qcode_shipped = int(full[label][0]), int(full[label][1])
     figures += [
         ("code_found", code_found),
         ("code_error", abs(code_found - code_best)),
         ("code_shipped", code_shipped),
         ("code_drift", abs(code_shipped - code_found)),
+        ("code_found_inphase", sweep[code_found].real),
+        ("code_found_quadrature", sweep[code_found].imag),
     ]
 
-    trimmed = tagged(log, "@trim")
-    trim_lines = tagged(log, "@trimlines")
-    if len(trimmed) != 1 or len(trim_lines) != 1:
-        raise BenchError("the trimmed run gave no supply gain")
-    if decode(trim_lines[0], vdd) != code_shipped:
-        raise BenchError("the trimmed run did not apply the shipped code")
-    found = sweep[code_found]
+    # quadrature sweep at 5 MHz, at the shipping temperature and the in-phase code found there
+    qsweep, qapplied = code_sweep(log, "@qsweep", "@qlines", vdd)
+    qmagnitude = {qcode: abs(gain) for qcode, gain in qsweep.items()}
+    qcode_best = min(qmagnitude, key=qmagnitude.get)
+    for qcode in range(32):
+        print(f"qcode {qcode:2d} psr at 5 MHz {decibels(qsweep[qcode]):8.2f} dB ({qsweep[qcode].real:+.5f} {qsweep[qcode].imag:+.5f}j)")
     figures += [
-        ("code_found_inphase", found.real),
-        ("code_found_quadrature", found.imag),
+        ("qcode_best", qcode_best),
+        ("qpsr_best_db", decibels(qsweep[qcode_best])),
+        ("qpsr_mid_db", decibels(qsweep[16])),
+        ("qcode_found", qcode_shipped),
+        ("qcode_error", abs(qcode_shipped - qcode_best)),
     ]
-    gain = complex(*trimmed[0])
+
+    # the trimmed channel across the band
+    trim_lines = tagged(log, "@trimlines")
+    if len(trim_lines) != 1:
+        raise BenchError("the trimmed run printed no code lines")
+    if decode(trim_lines[0][:5], vdd) != code_shipped or decode(trim_lines[0][5:], vdd) != qcode_shipped:
+        raise BenchError("the trimmed run did not apply the shipped codes")
+    band = {row[0]: complex(row[1], row[2]) for row in tagged(log, "@band")}
+    if len(band) != len(BAND) or any(not any(math.isclose(frequency, point, rel_tol=1e-6) for point in band) for frequency in BAND):
+        raise BenchError("the trimmed run's band is incomplete")
+    at = {frequency: next(gain for point, gain in band.items() if math.isclose(frequency, point, rel_tol=1e-6)) for frequency in BAND}
+    for frequency in BAND:
+        name = f"{frequency / 1e6:g}".replace(".", "p")
+        figures.append((f"psr_{name}mhz_db", decibels(at[frequency])))
+    worst = max(BAND, key=lambda frequency: abs(at[frequency]))
+    gain = at[RIPPLE_FREQUENCY]
     figures += [
-        ("psr_trim_db", 20 * math.log10(abs(gain))),
+        ("psr_trim_db", decibels(gain)),
         ("psr_trim_inphase", gain.real),
         ("psr_trim_quadrature", gain.imag),
+        ("psr_band_db", decibels(at[worst])),
+        ("psr_band_mhz", worst / 1e6),
     ]
 
     power = measure.read_wrdata(os.path.join(run_dir, "power.txt"))
@@ -449,6 +554,17 @@ def run_session(run_dir, name, text):
     return log
 
 
+def engine_library():
+    """The engine that `make logic` built, refused if missing or older than its RTL."""
+    if not os.path.isfile(LOGIC):
+        raise BenchError(f"{LOGIC} is missing (make logic)")
+    built = os.path.getmtime(LOGIC)
+    for source in RTL:
+        if os.path.getmtime(source) > built:
+            raise BenchError(f"{LOGIC} is older than {source} (make logic)")
+    return LOGIC
+
+
 def main():
     run_dir = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
@@ -456,8 +572,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
 
-    if not os.path.isfile(LOGIC):
-        raise BenchError(f"{LOGIC} is missing (make logic)")
+    engine_library()
     with open(netlist) as handle:
         cells_file = os.path.join(run_dir, "standard_cells.spice")
         with open(cells_file, "w") as out:
@@ -466,23 +581,24 @@ def main():
     # The engine's d_cosim instance runs only in the first transient of an ngspice session,
     # so the search at the shipping temperature has a session of its own. Both sessions
     # read the same netlist and seed, and their fingerprints show the same mismatch sample.
-    code_shipped = None
+    shipped = None
     shipping_log = ""
     if abs(temp - SHIP_TEMP) > 0.01:
         shipping_log = run_session(run_dir, "shipping", deck(header, netlist, cells_file, control_shipping(vdd, temp)))
         searches = {row[0]: row[1:] for row in tagged(shipping_log, "@search")}
         if "shipped" not in searches:
             raise BenchError("the search at the shipping temperature gave no code")
-        code_shipped = int(searches["shipped"][0])
+        shipped = (int(searches["shipped"][0]), int(searches["shipped"][1]))
 
-    log = run_session(run_dir, "chain", deck(header, netlist, cells_file, control(vdd, temp, code_shipped)))
+    log = run_session(run_dir, "chain", deck(header, netlist, cells_file, control(vdd, temp, shipped)))
     if shipping_log:
         first, second = tagged(shipping_log, "@fingerprint"), tagged(log, "@fingerprint")
         if len(first) != 1 or len(second) != 1:
             raise BenchError("a session printed no fingerprint")
         if any(abs(a - b) > 1e-6 for a, b in zip(first[0], second[0])):
             raise BenchError(f"the two sessions simulated different parts: {first[0]} and {second[0]}")
-        log += "\n" + "\n".join(line for line in shipping_log.splitlines() if line.startswith("@search"))
+        kept = ("@search", "@qsweep", "@qlines")
+        log += "\n" + "\n".join(line for line in shipping_log.splitlines() if line.split()[:1] and line.split()[0] in kept)
 
     for name, value in results(run_dir, log, vdd, temp):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -118,8 +118,8 @@ xtrimt vdd vss trimb trimt hawkecho_inv
 .subckt hawkecho_injector vdd vss vq ng in dump c4t c4b c3t c3b c2t c2b c1t c1b c0t c0b trimt trimb frac=1 wsink=4 lsink=2 rsink=1
 
 * fixed part, 26 units in two blocks of 13, steered to in for good to match the units' drains
-xf_0 vdd vss vq ng in dump vdd vss hawkecho_injector_fixed wp={10*frac} wn={wsink} lsink=2 rp={50.23/frac} rn={41.54*rsink/frac}
-xf_1 vdd vss vq ng in dump vdd vss hawkecho_injector_fixed wp={10*frac} wn={wsink} lsink=2 rp={50.23/frac} rn={41.54*rsink/frac}
+xf_0 vdd vss vq ng in dump vdd vss hawkecho_injector_fixed wp={10*frac} wn={wsink} lsink={lsink} rp={50.23/frac} rn={41.54*rsink/frac}
+xf_1 vdd vss vq ng in dump vdd vss hawkecho_injector_fixed wp={10*frac} wn={wsink} lsink={lsink} rp={50.23/frac} rn={41.54*rsink/frac}
 
 * binary bits
 xb4_0 vdd vss vq ng in dump c4t c4b hawkecho_injector_unit wp={10*frac} wn={wsink} lsink={lsink} rp={653/frac} rn={540*rsink/frac}

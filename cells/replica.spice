@@ -17,9 +17,11 @@ xrf3 f3 fb vss sky130_fd_pr__res_high_po_1p41 l=42.2
 * quarter of the TIA's input capacitance, so the loop has the TIA's poles and margin
 xcin in vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37
 
-* injector at a quarter of the current on the same code, its w=1 sinks with 6% less
-* degeneration to make up the current that their narrow-width threshold costs
-xinj vdd vss vq ng in dump c4t c4b c3t c3b c2t c2b c1t c1b c0t c0b trimt trimb hawkecho_injector frac=0.25 wsink=1 lsink=2 rsink=0.94
+* injector at a quarter of the current on the same code
+* sinks at w=2 l=4, a quarter of the main w=4 l=2 by length as well as width, because w=1
+* sinks carried a narrow-width threshold that moved the output offset from +16 mV (ss_cold)
+* to -13 mV (ff_hot); 3.3% less degeneration centres the offset over the corners
+xinj vdd vss vq ng in dump c4t c4b c3t c3b c2t c2b c1t c1b c0t c0b trimt trimb hawkecho_injector frac=0.25 wsink=2 lsink=4 rsink=0.967
 
 * reference low-pass, 28 kHz
 xrlp out vref vss sky130_fd_pr__res_high_po_0p35 l=560

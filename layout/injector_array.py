@@ -415,12 +415,12 @@ def straps(cell, x, top_plane):
 def sequence():
     """Columns left to right: mirrored pairs of main and replica units around the bias master."""
     main = {bit: Unit(f"b{bit}", wp=10, wn=4, lsink=2, rp=653, rn=540, sel=f"c{bit}t", selb=f"c{bit}b") for bit in range(5)}
-    replica = {bit: Unit(f"r{bit}", wp=2.5, wn=1, lsink=2, rp=2612, rn=2030.4, sel=f"c{bit}t", selb=f"c{bit}b", output="rin")
+    replica = {bit: Unit(f"r{bit}", wp=2.5, wn=2, lsink=4, rp=2612, rn=2088.72, sel=f"c{bit}t", selb=f"c{bit}b", output="rin")
                for bit in range(5)}
     main["f"] = Unit("fixed", wp=10, wn=4, lsink=2, rp=50.23, rn=41.54, fingers=13, sel="vdd", selb="shield")
-    replica["f"] = Unit("rfixed", wp=2.5, wn=1, lsink=2, rp=200.92, rn=156.19, fingers=13, sel="vdd", selb="shield", output="rin")
+    replica["f"] = Unit("rfixed", wp=2.5, wn=2, lsink=4, rp=200.92, rn=160.68, fingers=13, sel="vdd", selb="shield", output="rin")
     half = Unit("half", wp=5, wn=4, lsink=4, rp=1306, rn=1080, sel="trimb", selb="trimt")
-    replica_half = Unit("rhalf", wp=1.25, wn=1, lsink=4, rp=5224, rn=4060.8, sel="trimb", selb="trimt", output="rin")
+    replica_half = Unit("rhalf", wp=1.25, wn=2, lsink=8, rp=5224, rn=4177.44, sel="trimb", selb="trimt", output="rin")
     master = Unit("master", wp=10, wn=4, lsink=2, rp=653, rn=540, master=True)
 
     # bit 4 on every other pair, so that each bit spreads over the half

@@ -1,6 +1,7 @@
 import importlib.util
 import math
 import os
+import time
 
 import numpy as np
 import pytest
@@ -24,29 +25,42 @@ def code_line(code):
     return " ".join(f"{VDD * ((code >> bit) & 1):g}" for bit in (4, 3, 2, 1, 0))
 
 
-def sweep_log(chain, best, found=None, shipped=None):
-    """A session log whose supply gain is smallest at code best, with its searches."""
+def sweep_log(chain, best, found=None, shipped=None, qbest=16, qfound=None, band=None):
+    """A session log whose supply gain is smallest at code best and quadrature code qbest, with its searches.
+
+    With shipped given, the log is a corner's away from the shipping temperature: an in-phase
+    search at the corner and the shipping session's search and quadrature sweep.
+    """
     found = best if found is None else found
+    qfound = qbest if qfound is None else qfound
+    band = band or {0.3e6: (0.02, 0.001), 1e6: (0.03, -0.04), 3e6: (0.03, -0.06), 5e6: (0.03, 0.08)}
+    done = chain.edge_time(chain.DONE_EDGE)
     lines = []
     for code in range(32):
         lines.append(f"@lines {code} {code_line(code)}")
         lines.append(f"@sweep {code} {0.01 * (code - best) + 0.001} 0.002")
-    done = chain.edge_time(chain.DONE_EDGE)
-    lines.append(f"@search corner {found} {done}")
-    if shipped is not None:
-        lines.append(f"@search shipped {shipped} {done}")
-    applied = found if shipped is None else shipped
-    lines.append(f"@trimlines {code_line(applied)}")
-    lines.append("@trim 0.03 -0.04")
+    if shipped is None:
+        lines.append(f"@search corner {found} {qfound} {done}")
+        applied = found
+    else:
+        lines.append(f"@inphase corner {found} 0")
+        lines.append(f"@search shipped {shipped} {qfound} {done}")
+        applied = shipped
+    for qcode in range(32):
+        lines.append(f"@qlines {qcode} {code_line(qcode)}")
+        lines.append(f"@qsweep {qcode} 0.004 {0.02 * (qcode - qbest) - 0.005}")
+    lines.append(f"@trimlines {code_line(applied)} {code_line(qfound)}")
+    for frequency, (real, imag) in band.items():
+        lines.append(f"@band {frequency:g} {real} {imag}")
     return "\n".join(lines) + "\n"
 
 
 def write_runs(folder, power_w=1.5e-3, echo=0.05, ripple=0.0005):
-    time = np.linspace(0, 1.2e-6, 1201)
-    np.savetxt(folder / "power.txt", np.column_stack([time, np.full_like(time, power_w)]), header="time power", comments="")
-    time = np.linspace(0, 3e-6, 6001)
-    vdiff = echo * np.sin(2 * np.pi * 2.5e6 * time) + ripple * np.cos(2 * np.pi * 1e6 * time)
-    np.savetxt(folder / "srr.txt", np.column_stack([time, vdiff]), header="time vdiff", comments="")
+    time_axis = np.linspace(0, 1.2e-6, 1201)
+    np.savetxt(folder / "power.txt", np.column_stack([time_axis, np.full_like(time_axis, power_w)]), header="time power", comments="")
+    time_axis = np.linspace(0, 3e-6, 6001)
+    vdiff = echo * np.sin(2 * np.pi * 2.5e6 * time_axis) + ripple * np.cos(2 * np.pi * 1e6 * time_axis)
+    np.savetxt(folder / "srr.txt", np.column_stack([time_axis, vdiff]), header="time vdiff", comments="")
 
 
 def figures(chain, folder, log, temp=27.0):
@@ -55,46 +69,77 @@ def figures(chain, folder, log, temp=27.0):
 
 def test_known_figures(chain, tmp_path):
     write_runs(tmp_path)
-    result = figures(chain, tmp_path, sweep_log(chain, best=11, found=12))
+    result = figures(chain, tmp_path, sweep_log(chain, best=11, found=12, qbest=9, qfound=10))
     assert result["code_best"] == 11
     assert result["code_found"] == 12
     assert result["code_error"] == 1
+    assert result["qcode_best"] == 9
+    assert result["qcode_found"] == 10
+    assert result["qcode_error"] == 1
     assert result["psr_trim_db"] == pytest.approx(20 * math.log10(0.05))
     assert result["psr_trim_quadrature"] == pytest.approx(-0.04)
+    assert result["psr_0p3mhz_db"] == pytest.approx(20 * math.log10(abs(complex(0.02, 0.001))))
+    assert result["psr_5mhz_db"] == pytest.approx(20 * math.log10(abs(complex(0.03, 0.08))))
+    assert result["psr_band_db"] == pytest.approx(20 * math.log10(abs(complex(0.03, 0.08))))
+    assert result["psr_band_mhz"] == pytest.approx(5.0)
     assert result["power_mw"] == pytest.approx(1.5)
     assert result["srr_db"] == pytest.approx(40.0, abs=0.01)
     assert result["echo_mv"] == pytest.approx(50.0, rel=1e-3)
+
+
+def test_band_worst_at_either_end(chain, tmp_path):
+    write_runs(tmp_path)
+    low = {0.3e6: (0.2, 0.0), 1e6: (0.01, 0.0), 3e6: (0.02, 0.0), 5e6: (0.03, 0.0)}
+    high = {0.3e6: (0.03, 0.0), 1e6: (0.01, 0.0), 3e6: (0.02, 0.0), 5e6: (0.2, 0.0)}
+    assert figures(chain, tmp_path, sweep_log(chain, 16, band=low))["psr_band_mhz"] == pytest.approx(0.3)
+    assert figures(chain, tmp_path, sweep_log(chain, 16, band=high))["psr_band_mhz"] == pytest.approx(5.0)
+    assert figures(chain, tmp_path, sweep_log(chain, 16, band=low))["psr_band_db"] == pytest.approx(20 * math.log10(0.2))
 
 
 def test_best_code_at_either_end(chain, tmp_path):
     write_runs(tmp_path)
     assert figures(chain, tmp_path, sweep_log(chain, best=3))["code_best"] == 3
     assert figures(chain, tmp_path, sweep_log(chain, best=28))["code_best"] == 28
+    assert figures(chain, tmp_path, sweep_log(chain, best=16, qbest=2))["qcode_best"] == 2
+    assert figures(chain, tmp_path, sweep_log(chain, best=16, qbest=29))["qcode_best"] == 29
 
 
 def test_search_below_and_above_the_best(chain, tmp_path):
     write_runs(tmp_path)
     assert figures(chain, tmp_path, sweep_log(chain, best=16, found=14))["code_error"] == 2
     assert figures(chain, tmp_path, sweep_log(chain, best=16, found=18))["code_error"] == 2
+    assert figures(chain, tmp_path, sweep_log(chain, best=16, qbest=12, qfound=9))["qcode_error"] == 3
+    assert figures(chain, tmp_path, sweep_log(chain, best=16, qbest=12, qfound=15))["qcode_error"] == 3
 
 
-def test_shipped_code_used_for_the_trimmed_run(chain, tmp_path):
+def test_shipped_codes_used_for_the_trimmed_run(chain, tmp_path):
     write_runs(tmp_path)
-    result = figures(chain, tmp_path, sweep_log(chain, best=16, found=15, shipped=17), temp=85.0)
+    result = figures(chain, tmp_path, sweep_log(chain, best=16, found=15, shipped=17, qbest=20, qfound=21), temp=85.0)
+    assert result["code_found"] == 15
     assert result["code_shipped"] == 17
     assert result["code_drift"] == 2
+    assert result["qcode_found"] == 21
 
 
-def test_missing_sweep_point_fails(chain, tmp_path):
+def test_trimmed_run_with_other_codes_fails(chain, tmp_path):
     write_runs(tmp_path)
-    log = "\n".join(line for line in sweep_log(chain, 16).splitlines() if not line.startswith("@sweep 7 "))
+    log = sweep_log(chain, best=16, qbest=20)
+    log = log.replace(f"@trimlines {code_line(16)} {code_line(20)}", f"@trimlines {code_line(16)} {code_line(21)}")
     with pytest.raises(chain.BenchError):
         figures(chain, tmp_path, log)
 
 
+def test_missing_sweep_point_fails(chain, tmp_path):
+    write_runs(tmp_path)
+    for tag in ("@sweep 7 ", "@qsweep 7 ", "@band 3e+06 "):
+        log = "\n".join(line for line in sweep_log(chain, 16).splitlines() if not line.startswith(tag))
+        with pytest.raises(chain.BenchError):
+            figures(chain, tmp_path, log)
+
+
 def test_garbled_line_fails(chain, tmp_path):
     write_runs(tmp_path)
-    log = sweep_log(chain, 16).replace("@trim 0.03 -0.04", "@trim 0.03")
+    log = sweep_log(chain, 16).replace("@band 1e+06 0.03 -0.04", "@band 1e+06 0.03")
     with pytest.raises(chain.BenchError):
         figures(chain, tmp_path, log)
     log = sweep_log(chain, 16).replace("@sweep 5 ", "@sweep 5 x")
@@ -105,6 +150,17 @@ def test_garbled_line_fails(chain, tmp_path):
 def test_wrong_code_line_fails(chain, tmp_path):
     write_runs(tmp_path)
     log = sweep_log(chain, 16).replace(f"@lines 9 {code_line(9)}", f"@lines 9 {code_line(8)}")
+    with pytest.raises(chain.BenchError):
+        figures(chain, tmp_path, log)
+    log = sweep_log(chain, 16).replace(f"@qlines 9 {code_line(9)}", f"@qlines 9 {code_line(8)}")
+    with pytest.raises(chain.BenchError):
+        figures(chain, tmp_path, log)
+
+
+def test_late_done_fails(chain, tmp_path):
+    write_runs(tmp_path)
+    done = chain.edge_time(chain.DONE_EDGE)
+    log = sweep_log(chain, 16).replace(f" {done}", f" {done + chain.CLOCK}")
     with pytest.raises(chain.BenchError):
         figures(chain, tmp_path, log)
 
@@ -120,3 +176,33 @@ def test_missing_ripple_record_fails(chain, tmp_path):
     os.remove(tmp_path / "srr.txt")
     with pytest.raises(chain.measure.MeasureError):
         figures(chain, tmp_path, sweep_log(chain, 16))
+
+
+def test_supply_ramps_centred_on_clock_edges(chain):
+    points = chain.supply_steps(1.8, chain.START_EDGE + 16)
+    first_rise = chain.START_EDGE - 8 - 16 * chain.PRE_PERIODS
+    start, end = points[1], points[2]
+    assert (start[0] + end[0]) / 2 == pytest.approx(chain.edge_time(first_rise))
+    assert end[0] - start[0] == pytest.approx(chain.CLOCK)
+    assert end[1] + 1.8 == pytest.approx(chain.SUPPLY_HIGH)
+    assert points[4][1] + 1.8 == pytest.approx(chain.SUPPLY_LOW)
+    assert (points[3][0] + points[4][0]) / 2 == pytest.approx(chain.edge_time(first_rise + 8))
+
+
+def test_stale_engine_library_refused(chain, tmp_path, monkeypatch):
+    library = tmp_path / "hawkecho_logic.so"
+    source = tmp_path / "trim_engine.sv"
+    source.write_text("module trim_engine; endmodule\n")
+    library.write_text("")
+    monkeypatch.setattr(chain, "LOGIC", str(library))
+    monkeypatch.setattr(chain, "RTL", [str(source)])
+    now = time.time()
+    os.utime(source, (now, now))
+    os.utime(library, (now + 10, now + 10))
+    assert chain.engine_library() == str(library)
+    os.utime(library, (now - 10, now - 10))
+    with pytest.raises(chain.BenchError):
+        chain.engine_library()
+    os.remove(library)
+    with pytest.raises(chain.BenchError):
+        chain.engine_library()
