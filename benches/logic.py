@@ -9,7 +9,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ENGINE = os.path.join(ROOT, "rtl", "trim_engine.sv")
 TESTBENCHES = os.path.join(ROOT, "tests", "logic")
-OUTPUT_BITS = 8
+OUTPUT_BITS = 13
 
 
 class BenchError(RuntimeError):

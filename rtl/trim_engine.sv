@@ -4,6 +4,7 @@ module trim_engine (
     input  logic       trim,
     input  logic       dec,
     output logic [4:0] code,
+    output logic [4:0] qcode,
     output logic       cmp_clk,
     output logic       cmp_rst,
     output logic       done
@@ -11,26 +12,33 @@ module trim_engine (
 
     typedef enum logic [1:0] {
         IDLE,
-        SEARCH,
+        IN_PHASE,
+        QUADRATURE,
         FINISHED
     } state_t;
 
     state_t     state;
-    logic [3:0] phase;
-    logic [4:0] period;
+    logic [3:0] tick;
+    logic [5:0] period;
     logic [4:0] trial;
     logic [2:0] votes;
 
-    logic [3:0] phase_next;
-    logic [4:0] period_next;
+    logic [3:0] tick_next;
+    logic [5:0] period_next;
     logic       bit_end;
     logic       keep;
 
-    assign phase_next  = phase + 4'd1;
-    assign period_next = (phase == 4'd15) ? period + 5'd1 : period;
+    assign tick_next   = tick + 4'd1;
+    assign period_next = (tick == 4'd15) ? period + 6'd1 : period;
 
-    // four decisions a bit, counted in periods 1 to 20
-    assign bit_end = (phase_next == 4'd9) && (period_next[1:0] == 2'd0) && (period_next != 5'd0);
+    // a bit ends one clock after its fourth decision: clock 9 of periods 4 to 20
+    // in phase, clock 2 of periods 25 to 41 in quadrature
+    always_comb begin
+        if (state == QUADRATURE)
+            bit_end = (tick_next == 4'd2) && (period_next[1:0] == 2'd1) && (period_next != 6'd21);
+        else
+            bit_end = (tick_next == 4'd9) && (period_next[1:0] == 2'd0) && (period_next != 6'd0);
+    end
 
     // three or four rises keep the bit, a tie clears it
     assign keep = votes[2] | (votes[1] & votes[0]);
@@ -38,11 +46,12 @@ module trim_engine (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state   <= IDLE;
-            phase   <= 4'd0;
-            period  <= 5'd0;
+            tick    <= 4'd0;
+            period  <= 6'd0;
             trial   <= 5'd0;
             votes   <= 3'd0;
             code    <= 5'd0;
+            qcode   <= 5'd0;
             cmp_clk <= 1'b0;
             cmp_rst <= 1'b1;
             done    <= 1'b0;
@@ -55,30 +64,60 @@ module trim_engine (
             case (state)
                 IDLE: begin
                     // the start is clock 8 of period 0, with the supply low
-                    state   <= SEARCH;
-                    phase   <= 4'd8;
-                    period  <= 5'd0;
+                    state   <= IN_PHASE;
+                    tick    <= 4'd8;
+                    period  <= 6'd0;
                     trial   <= 5'b10000;
                     votes   <= 3'd0;
                     code    <= 5'b10000;
+                    qcode   <= 5'b10000;
                     cmp_clk <= 1'b0;
                     cmp_rst <= 1'b0;
                 end
 
-                SEARCH: begin
-                    phase   <= phase_next;
+                IN_PHASE: begin
+                    tick    <= tick_next;
                     period  <= period_next;
-                    cmp_clk <= (phase_next == 4'd7);
-                    cmp_rst <= (phase_next >= 4'd12) && (phase_next <= 4'd14);
+                    cmp_clk <= (tick_next == 4'd7);
+                    cmp_rst <= (tick_next >= 4'd12) && (tick_next <= 4'd14);
 
-                    if (phase_next == 4'd8)
+                    if (cmp_clk)
                         votes <= votes + {2'd0, dec};
 
                     if (bit_end) begin
                         code  <= (keep ? code : code & ~trial) | (trial >> 1);
                         trial <= trial >> 1;
                         votes <= 3'd0;
-                        if (period_next == 5'd20) begin
+
+                        // the detector stays in reset until the first quadrature sample
+                        if (period_next == 6'd20) begin
+                            state   <= QUADRATURE;
+                            trial   <= 5'b10000;
+                            cmp_rst <= 1'b1;
+                        end
+                    end
+                end
+
+                QUADRATURE: begin
+                    tick    <= tick_next;
+                    period  <= period_next;
+                    cmp_clk <= (tick_next == 4'd0) && (period_next != 6'd21);
+
+                    // sample at the middle of the fall, decide at the middle of the next rise
+                    if (tick_next == 4'd5)
+                        cmp_rst <= 1'b1;
+                    else if (tick_next == 4'd8)
+                        cmp_rst <= 1'b0;
+
+                    if (cmp_clk)
+                        votes <= votes + {2'd0, dec};
+
+                    if (bit_end) begin
+                        qcode <= (keep ? qcode : qcode & ~trial) | (trial >> 1);
+                        trial <= trial >> 1;
+                        votes <= 3'd0;
+
+                        if (period_next == 6'd41) begin
                             state   <= FINISHED;
                             cmp_rst <= 1'b1;
                             done    <= 1'b1;

@@ -28,7 +28,7 @@ def case(name):
 
 def test_clean_search_log(logic):
     values = logic.read_search_log(case("logic_search_clean.log"))
-    assert values == {"searches": 672, "decisions": 13440, "patterns": 160, "failures": 0}
+    assert values == {"searches": 832, "decisions": 33280, "patterns": 320, "failures": 0}
 
 
 def test_failures_are_counted(logic):
@@ -69,11 +69,11 @@ def test_search_count_must_match_the_listed_failures(logic):
 def test_search_log_without_searches_fails(logic):
     text = case("logic_search_clean.log")
     with pytest.raises(logic.BenchError):
-        logic.read_search_log(text.replace("searches 672 decisions 13440", "searches 0 decisions 0"))
+        logic.read_search_log(text.replace("searches 832 decisions 33280", "searches 0 decisions 0"))
     with pytest.raises(logic.BenchError):
-        logic.read_search_log(text.replace("patterns 160", "patterns 0"))
+        logic.read_search_log(text.replace("patterns 320", "patterns 0"))
     with pytest.raises(logic.BenchError):
-        logic.read_search_log(text.replace("decisions 13440", "decisions 0"))
+        logic.read_search_log(text.replace("decisions 33280", "decisions 0"))
 
 
 # reset log
@@ -101,7 +101,7 @@ def test_bad_reset_log_fails(logic):
         text.splitlines()[1],
         text.replace("unknowns 0", "unknowns x"),
         text.replace("samples 43", "samples 0"),
-        text.replace("unknowns 0", "unknowns 9"),
+        text.replace("unknowns 0", "unknowns 14"),
     ):
         with pytest.raises(logic.BenchError):
             logic.read_reset_log(bad)
@@ -141,3 +141,50 @@ def test_compile_error_fails(logic, tmp_path, monkeypatch):
     monkeypatch.setattr(logic, "ENGINE", str(broken))
     with pytest.raises(logic.BenchError):
         logic.main()
+
+
+# engine library in ngspice
+
+LIBRARY = os.path.join(ROOT, "build", "logic", "hawkecho_logic.so")
+ORDER_DECK = os.path.join(CASES, "logic_cosim_order.cir")
+
+# [code4..code0 qcode4..qcode0 cmp_clk cmp_rst done] at the middle of edges 0, 4, 15, 65, 392, 394 and 652
+EXPECTED_OUTPUTS = [
+    "1000010000000",
+    "1000010000010",
+    "1000010000100",
+    "1100010000000",
+    "1111110000100",
+    "1111101000000",
+    "1111100000011",
+]
+
+
+def test_cosim_bit_order():
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    assert os.path.isfile(LIBRARY), f"{LIBRARY} is missing (make logic)"
+    built = os.path.getmtime(LIBRARY)
+    for source in ("trim_engine.sv", "hawkecho_logic.v"):
+        assert built >= os.path.getmtime(os.path.join(ROOT, "rtl", source)), f"{LIBRARY} is older than {source} (make logic)"
+
+    run = subprocess.run(["ngspice", "-b", ORDER_DECK], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "mismatched" not in run.stdout + run.stderr
+
+    rows = []
+    rise = None
+    for line in run.stdout.splitlines():
+        fields = line.split()
+        if fields[:1] == ["@outputs"]:
+            assert len(fields) == 15, line
+            levels = [float(value) for value in fields[2:]]
+            assert all(min(abs(level), abs(level - 1)) < 0.01 for level in levels), line
+            rows.append("".join(str(round(level)) for level in levels))
+        elif fields[:1] == ["@done"]:
+            assert len(fields) == 2, line
+            rise = float(fields[1])
+    assert rows == EXPECTED_OUTPUTS
+
+    # done at edge 650, 40.625 us after the start edge at 250.5 ns, behind the bridges' delays
+    assert rise is not None
+    assert 40.8755e-6 < rise < 40.8805e-6

@@ -7,6 +7,7 @@ module reset_tb;
     logic       trim = 1'bx;
     logic       dec = 1'bx;
     logic [4:0] code;
+    logic [4:0] qcode;
     logic       cmp_clk;
     logic       cmp_rst;
     logic       done;
@@ -17,21 +18,24 @@ module reset_tb;
         .trim    (trim),
         .dec     (dec),
         .code    (code),
+        .qcode   (qcode),
         .cmp_clk (cmp_clk),
         .cmp_rst (cmp_rst),
         .done    (done)
     );
 
-    logic [7:0] outputs;
-    logic [7:0] unknown = 8'd0;
+    logic [12:0] outputs;
+    logic [12:0] unknown = 13'd0;
     integer     samples = 0;
     integer     index, count;
 
-    assign outputs = {code, cmp_clk, cmp_rst, done};
+    assign outputs = {code, qcode, cmp_clk, cmp_rst, done};
 
     function automatic string output_name(input integer position);
-        if (position >= 3)
-            return $sformatf("code[%0d]", position - 3);
+        if (position >= 8)
+            return $sformatf("code[%0d]", position - 8);
+        else if (position >= 3)
+            return $sformatf("qcode[%0d]", position - 3);
         else if (position == 2)
             return "cmp_clk";
         else if (position == 1)
@@ -41,7 +45,7 @@ module reset_tb;
 
     // every unknown or floating bit, by name
     task automatic sample(input string moment);
-        for (index = 0; index < 8; index = index + 1)
+        for (index = 0; index < 13; index = index + 1)
             if (outputs[index] === 1'bx || outputs[index] === 1'bz) begin
                 $display("UNKNOWN: %s %b %s", output_name(index), outputs[index], moment);
                 unknown[index] = 1'b1;
@@ -74,7 +78,7 @@ module reset_tb;
         end
 
         count = 0;
-        for (index = 0; index < 8; index = index + 1)
+        for (index = 0; index < 13; index = index + 1)
             count = count + unknown[index];
         $display("summary: samples %0d unknowns %0d", samples, count);
         $finish;
