@@ -133,6 +133,9 @@ def search_block(label, vdd, temp, quadrature):
     """
     last_edge = DONE_EDGE if quadrature else INPHASE_EDGE
     stop = edge_time(last_edge) + 200e-9
+
+    # read the codes a little before the end, which ngspice may place a hair short of stop
+    read = stop - 5e-9
     lines = [
         f"option temp={temp:g}",
         f"alter @vstep[pwl] = {pwl_vector(supply_steps(vdd, last_edge))}",
@@ -140,17 +143,17 @@ def search_block(label, vdd, temp, quadrature):
         f"tran 0.5n {stop:.6g} 0 5n",
     ]
     for bit in (4, 3, 2, 1, 0):
-        lines.append(f"meas tran {label}_bit{bit} find v(eng{bit}) at={stop:.6g}")
+        lines.append(f"meas tran {label}_bit{bit} find v(eng{bit}) at={read:.6g}")
     lines.append(f"let {label}_code = " + " + ".join(f"{1 << bit}*({label}_bit{bit} gt 0.9)" for bit in (4, 3, 2, 1, 0)))
     if quadrature:
         lines.append(f"meas tran {label}_done when v(done)=0.9 rise=1")
         for bit in (4, 3, 2, 1, 0):
-            lines.append(f"meas tran {label}_qbit{bit} find v(qeng{bit}) at={stop:.6g}")
+            lines.append(f"meas tran {label}_qbit{bit} find v(qeng{bit}) at={read:.6g}")
         lines.append(f"let {label}_qcode = " + " + ".join(f"{1 << bit}*({label}_qbit{bit} gt 0.9)" for bit in (4, 3, 2, 1, 0)))
         lines.append(f'echo "@search {label} $&{label}_code $&{label}_qcode $&{label}_done"')
     else:
         lines += [
-            f"meas tran {label}_done_level find v(done) at={stop:.6g}",
+            f"meas tran {label}_done_level find v(done) at={read:.6g}",
             f'echo "@inphase {label} $&{label}_code $&{label}_done_level"',
         ]
 

@@ -43,13 +43,45 @@ def test_missing_log_fails(tmp_path):
 
 
 def test_trim_table_puts_corners_first(tmp_path):
-    text = "".join(f"{name} = {value}\n" for name, value in zip(datasheet.TRIM_FIGURES, [16, 15, 15, -40, -38.5, -41]))
+    values = [16, 15, 15, 20, 21, -40, -33, -38.5, -30, -27, -27]
+    text = "".join(f"{name} = {value}\n" for name, value in zip(datasheet.TRIM_FIGURES, values))
     for run in ["tt_sample_1", "ff_hot", "tt"]:
         (tmp_path / run).mkdir()
         write_log(tmp_path / run, text)
     rows = [line for line in datasheet.trim_table(str(tmp_path)) if line.startswith("| ") and "Run" not in line]
     assert [row.split("|")[1].strip() for row in rows] == ["tt", "ff_hot", "tt_sample_1"]
-    assert rows[0].split("|")[6].strip() == "-38.5"
+    cells = [cell.strip() for cell in rows[0].split("|")[1:-1]]
+    assert cells[4:6] == ["20", "21"]
+    assert cells[8] == "-38.5"
+    assert cells[11] == "-27.0"
+
+
+def write_gain(folder, gain):
+    import numpy as np
+
+    frequency = np.logspace(4, 7, 61)
+    values = gain(frequency)
+    rows = "".join(f"{f:.6e} {v.real:.6e} {v.imag:.6e}\n" for f, v in zip(frequency, values))
+    (folder / "supply_gain.txt").write_text("frequency gain gain\n" + rows)
+
+
+def test_band_table_edges(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "ff_hot").mkdir()
+    # a flat -40 dB at tt never reaches the limit; at ff_hot the gain rises through -20 dB at 3 MHz
+    write_gain(tmp_path / "tt", lambda f: 0.01 + 0j * f)
+    write_gain(tmp_path / "ff_hot", lambda f: 0.1 * f / 3e6 + 0j)
+    rows = {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[2:-1]]
+            for line in datasheet.band_table(str(tmp_path)) if line.startswith("| ") and "Run" not in line}
+    assert rows["tt"] == ["below 10 kHz", "above 10 MHz"]
+    assert rows["ff_hot"][0] == "below 10 kHz"
+    assert rows["ff_hot"][1] == "3.00 MHz"
+
+
+def test_band_table_fails_on_a_missing_sweep(tmp_path):
+    (tmp_path / "tt").mkdir()
+    with pytest.raises(SystemExit):
+        datasheet.band_table(str(tmp_path))
 
 
 def test_model_table_scales_each_parameter(tmp_path):

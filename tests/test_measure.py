@@ -209,3 +209,37 @@ def test_read_wrdata_rejects_garbled_files(tmp_path):
         measure.read_wrdata(os.path.join(CASES, "wrdata_garbled.txt"))
     with pytest.raises(MeasureError):
         measure.read_wrdata(str(tmp_path / "missing.txt"))
+
+
+def test_band_below_known_edges():
+    # a notch at 1 MHz: |H| = |f - 1 MHz| / 1 MHz in dB crosses -20 dB at 0.9 and 1.1 MHz
+    frequency = np.linspace(0.5e6, 1.5e6, 10001)
+    response = np.abs(frequency - 1e6) / 1e6 + 1e-6
+    low, high, low_reached, high_reached = measure.band_below(frequency, response, -20, 1e6)
+    assert low == pytest.approx(0.9e6, rel=2e-3)
+    assert high == pytest.approx(1.1e6, rel=2e-3)
+    assert low_reached and high_reached
+
+
+def test_band_below_unequal_edges_both_ways():
+    frequency = np.logspace(4, 7, 601)
+    rising = 0.02 * frequency / 1e6
+    low, high, low_reached, high_reached = measure.band_below(frequency, rising, -20, 1e6)
+    assert not low_reached and low == pytest.approx(1e4)
+    assert high_reached and high == pytest.approx(5e6, rel=2e-2)
+    falling = 0.02 * 1e6 / frequency
+    low, high, low_reached, high_reached = measure.band_below(frequency, falling, -20, 1e6)
+    assert low_reached and low == pytest.approx(0.2e6, rel=2e-2)
+    assert not high_reached and high == pytest.approx(1e7)
+
+
+def test_band_below_fails_when_the_inside_point_misses():
+    frequency = np.logspace(4, 7, 301)
+    with pytest.raises(measure.MeasureError):
+        measure.band_below(frequency, np.full_like(frequency, 0.5), -20, 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.band_below(frequency, np.full_like(frequency, 0.01), -20, 1e8)
+    with pytest.raises(measure.MeasureError):
+        measure.band_below(frequency[::-1], np.full_like(frequency, 0.01), -20, 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.band_below(frequency, np.full(frequency.size - 1, 0.01), -20, 1e6)

@@ -15,6 +15,10 @@ import re
 import sys
 import tomllib
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from tools import measure  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 MODEL_FIGURES = [
     ("rf", "Rf (kOhm)", 1e-3, ".3g"),
@@ -34,7 +38,20 @@ MODEL_FIGURES = [
     ("psr_error_db", "agreement (dB)", 1, ".3g"),
     ("psr_error_code", "at code", 1, ".0f"),
 ]
-TRIM_FIGURES = ["code_best", "code_found", "code_shipped", "psr_mid_db", "psr_trim_db", "psr_best_db"]
+TRIM_FIGURES = [
+    "code_best",
+    "code_found",
+    "code_shipped",
+    "qcode_best",
+    "qcode_found",
+    "psr_mid_db",
+    "psr_0p3mhz_db",
+    "psr_1mhz_db",
+    "psr_3mhz_db",
+    "psr_5mhz_db",
+    "psr_band_db",
+]
+BAND_LIMIT_DB = -20.0
 
 
 def figures(path, names):
@@ -56,24 +73,61 @@ def figures(path, names):
     return found
 
 
-def trim_table(chain_dir):
-    runs = sorted(os.listdir(chain_dir), key=lambda run: (run not in CORNERS, CORNERS.index(run) if run in CORNERS else 0, run))
+def chain_runs(chain_dir):
+    try:
+        runs = os.listdir(chain_dir)
+    except OSError as error:
+        raise SystemExit(f"datasheet: cannot read {chain_dir}: {error}") from None
     if not runs:
         raise SystemExit(f"datasheet: no chain runs in {chain_dir}")
+    return sorted(runs, key=lambda run: (run not in CORNERS, CORNERS.index(run) if run in CORNERS else 0, run))
+
+
+def trim_table(chain_dir):
     lines = [
         "",
-        "Trim, from the chain bench's command.log of the same run. The sweep's minimum and the code found are at the corner's temperature; "
-        "the part ships with the code found at 27 C, and the supply gain after trim is taken with it.",
+        "Trim, from the chain bench's command.log of the same run. The in-phase sweep's minimum and the code found are at the corner's "
+        "temperature; the quadrature sweep (5 MHz) and the quadrature search are at 27 C, where the part is trimmed. The part ships with "
+        "both codes found at 27 C, and the supply gain after trim is taken with them at the corner.",
         "",
-        "| Run | Sweep minimum (code) | Code found | Code shipped | Supply gain at code 16 (dB) | After trim (dB) | Sweep minimum (dB) |",
-        "|---|---|---|---|---|---|---|",
+        "| Run | In-phase sweep minimum | Code found | Code shipped | Quadrature sweep minimum | Quadrature code shipped "
+        "| At code 16, 1 MHz (dB) | After trim, 0.3 MHz | 1 MHz | 3 MHz | 5 MHz | Worst (dB) |",
+        "|---" * 12 + "|",
     ]
-    for run in runs:
+    for run in chain_runs(chain_dir):
         found = figures(os.path.join(chain_dir, run, "command.log"), TRIM_FIGURES)
         lines.append(
             f"| {run} | {found['code_best']:.0f} | {found['code_found']:.0f} | {found['code_shipped']:.0f} | "
-            f"{found['psr_mid_db']:.1f} | {found['psr_trim_db']:.1f} | {found['psr_best_db']:.1f} |"
+            f"{found['qcode_best']:.0f} | {found['qcode_found']:.0f} | {found['psr_mid_db']:.1f} | "
+            f"{found['psr_0p3mhz_db']:.1f} | {found['psr_1mhz_db']:.1f} | {found['psr_3mhz_db']:.1f} | "
+            f"{found['psr_5mhz_db']:.1f} | {found['psr_band_db']:.1f} |"
         )
+    return lines
+
+
+def band_edges(path):
+    """Edges of the band around 1 MHz where the trimmed supply gain stays at or below the limit."""
+    try:
+        data = measure.read_wrdata(path)
+        return measure.band_below(data["frequency"], data["gain"], BAND_LIMIT_DB, 1e6)
+    except (measure.MeasureError, KeyError) as error:
+        raise SystemExit(f"datasheet: {path}: {error}") from None
+
+
+def band_table(chain_dir):
+    lines = [
+        "",
+        f"Band where the supply gain after trim stays at or below {BAND_LIMIT_DB:g} dB, from the chain bench's sweep of 10 kHz to 10 MHz "
+        "(supply_gain.txt of the same run) with both codes shipped. An edge written as a bound is the end of the sweep.",
+        "",
+        "| Run | From | To |",
+        "|---|---|---|",
+    ]
+    for run in chain_runs(chain_dir):
+        low, high, low_reached, high_reached = band_edges(os.path.join(chain_dir, run, "supply_gain.txt"))
+        low_text = f"{low / 1e3:.0f} kHz" if low_reached else f"below {low / 1e3:.0f} kHz"
+        high_text = f"{high / 1e6:.2f} MHz" if high_reached else f"above {high / 1e6:.0f} MHz"
+        lines.append(f"| {run} | {low_text} | {high_text} |")
     return lines
 
 
@@ -147,6 +201,7 @@ def main():
         others = "; ".join(f"{where}: {shown(values)}" for where, values in found.items() if where not in CORNERS)
         lines.append(f"| {name} | {' '.join(limit) or 'none'} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {others} |")
     lines += trim_table(os.path.join(spec_dir, "chain"))
+    lines += band_table(os.path.join(spec_dir, "chain"))
     lines += model_table(os.path.join(spec_dir, "model"))
     with open(out_file, "w") as handle:
         handle.write("\n".join(lines) + "\n")

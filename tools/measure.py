@@ -201,3 +201,38 @@ def band_noise(frequency, density, low, high):
     grid = np.concatenate([[low], frequency[inside], [high]])
     power = np.interp(np.log10(grid), np.log10(frequency), density ** 2)
     return float(math.sqrt(np.trapezoid(power, grid) / (high - low)))
+
+
+def band_below(frequency, response, limit_db, inside):
+    """Lower and upper edge (Hz) of the band around inside where 20*log10(abs(response)) stays at or below limit_db.
+
+    Each edge is interpolated on a log frequency axis. An edge that the sweep does not reach
+    is returned as the sweep's end, with False in its flag: (low, high, low_reached, high_reached).
+    """
+    frequency, response = _vectors(frequency, response)
+    _ascending(frequency, "frequency")
+    if not frequency[0] <= inside <= frequency[-1]:
+        raise MeasureError("frequency inside the band is outside the sweep")
+    level = 20 * np.log10(np.maximum(np.abs(response), 1e-300))
+    logf = np.log10(frequency)
+    at = float(np.interp(math.log10(inside), logf, level))
+    if at > limit_db:
+        raise MeasureError(f"the response exceeds {limit_db:g} dB at {inside:g} Hz")
+
+    # the inside point joins the sweep, so each walk starts below the limit
+    position = int(np.searchsorted(logf, math.log10(inside)))
+    logf = np.insert(logf, position, math.log10(inside))
+    level = np.insert(level, position, at)
+
+    def crossing(index, step):
+        while 0 <= index + step < logf.size:
+            other = index + step
+            if level[other] > limit_db:
+                fraction = (limit_db - level[index]) / (level[other] - level[index])
+                return float(10 ** (logf[index] + fraction * (logf[other] - logf[index]))), True
+            index = other
+        return float(10 ** logf[index]), False
+
+    low, low_reached = crossing(position, -1)
+    high, high_reached = crossing(position, +1)
+    return low, high, low_reached, high_reached

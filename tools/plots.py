@@ -4,8 +4,9 @@
 Usage: plots.py OUT SPEC_DIR
 
 SPEC_DIR is the spec folder of `signoff run signoff/hawkecho.toml`: ac/tt holds ac.txt,
-noise/CORNER holds noise.txt, chain/CORNER holds chain.log and search_corner.txt, and
-flow/tt holds the flow's own picture of the routed trim engine.
+noise/CORNER holds noise.txt, chain/CORNER holds chain.log, supply_gain.txt and
+search_corner.txt (and shipping.log away from 27 C), and flow/tt holds the flow's own
+picture of the routed trim engine.
 """
 
 import importlib.util
@@ -33,12 +34,18 @@ def chain_bench():
     return module
 
 
-def sweep_of(chain_dir):
-    with open(os.path.join(chain_dir, "chain.log")) as handle:
-        rows = chain_bench().tagged(handle.read(), "@sweep")
+def sweep_of(chain_dir, tag="@sweep"):
+    """A 32-code sweep from the corner's logs; the quadrature sweep away from 27 C is in shipping.log."""
+    text = ""
+    for name in ("chain.log", "shipping.log"):
+        path = os.path.join(chain_dir, name)
+        if os.path.isfile(path):
+            with open(path) as handle:
+                text += handle.read() + "\n"
+    rows = chain_bench().tagged(text, tag)
     points = {int(row[0]): complex(row[1], row[2]) for row in rows}
     if len(rows) != 32 or sorted(points) != list(range(32)):
-        raise SystemExit(f"plots: {chain_dir} holds no complete code sweep")
+        raise SystemExit(f"plots: {chain_dir} holds no complete {tag[1:]}")
     return points
 
 
@@ -67,6 +74,37 @@ def supply_gain(out, chain_dirs):
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "supply_gain.png"), dpi=100)
+
+
+def quadrature_gain(out, chain_dirs):
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for chain_dir in chain_dirs:
+        points = sweep_of(chain_dir, "@qsweep")
+        codes = list(range(32))
+        axes.plot(codes, [20 * math.log10(abs(points[code])) for code in codes], marker=".", label=os.path.basename(chain_dir))
+    axes.axhline(-20, color="k", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("quadrature code")
+    axes.set_ylabel("supply to output at 5 MHz (dB)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "quadrature_gain.png"), dpi=100)
+
+
+def trimmed_gain(out, chain_dirs):
+    """Supply to output against frequency with both codes shipped, at each corner."""
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for chain_dir in chain_dirs:
+        data = measure.read_wrdata(os.path.join(chain_dir, "supply_gain.txt"))
+        axes.semilogx(data["frequency"], [20 * math.log10(abs(value)) for value in data["gain"]], label=os.path.basename(chain_dir))
+    axes.axhline(-20, color="k", linewidth=0.8, linestyle="--")
+    axes.axvspan(1e6, 10e6, color="0.92")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("supply to output after trim (dB)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "trimmed_gain.png"), dpi=100)
 
 
 def search(out, chain_dir):
@@ -103,12 +141,12 @@ def noise_density(out, noise_dirs):
     figure.savefig(os.path.join(out, "noise.png"), dpi=100)
 
 
-def trim_period(out, chain_dir, period=3):
-    """One 1 us period of the tester's supply step, late in the search of bit 4."""
+def trim_period(out, chain_dir, period, name):
+    """One 1 us period of the tester's supply steps, counted from the period in which the search starts."""
     data = measure.read_wrdata(os.path.join(chain_dir, "search_corner.txt"))
     chain = chain_bench()
     clock = chain.CLOCK
-    first_rise = chain.CLOCK_DELAY + (chain.START_EDGE - 8 + 16 * (period - 1)) * clock
+    first_rise = chain.CLOCK_DELAY + (chain.START_EDGE - 8 + 16 * period) * clock
     window = [(first_rise - clock <= time <= first_rise + 17 * clock) for time in data["time"]]
     time = [(value - first_rise) / clock for value, keep in zip(data["time"], window) if keep]
 
@@ -126,12 +164,12 @@ def trim_period(out, chain_dir, period=3):
     axes[2].legend(fontsize=7, loc="center right")
     axes[3].plot(time, picked("v(dec)"), linewidth=0.8)
     axes[3].set_ylabel("dec (V)")
-    axes[3].set_xlabel("clock of the period (62.5 ns)")
+    axes[3].set_xlabel(f"clock of period {period} (62.5 ns)")
     axes[3].set_xticks(range(0, 17, 2))
     for axis in axes:
         axis.grid(True, alpha=0.3)
     figure.tight_layout()
-    figure.savefig(os.path.join(out, "trim_period.png"), dpi=100)
+    figure.savefig(os.path.join(out, name), dpi=100)
 
 
 def routed_logic(out, flow_dir):
@@ -154,8 +192,11 @@ def main():
     os.makedirs(out, exist_ok=True)
     transimpedance(out, os.path.join(spec_dir, "ac", "tt"))
     supply_gain(out, chain_dirs)
+    quadrature_gain(out, chain_dirs)
+    trimmed_gain(out, chain_dirs)
     search(out, chain_dirs[0])
-    trim_period(out, chain_dirs[0])
+    trim_period(out, chain_dirs[0], 3, "trim_period.png")
+    trim_period(out, chain_dirs[0], 23, "trim_period_quadrature.png")
     noise_density(out, [os.path.join(spec_dir, "noise", corner) for corner in corners])
     routed_logic(out, os.path.join(spec_dir, "flow", "tt"))
 
