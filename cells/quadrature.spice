@@ -41,15 +41,17 @@ xu1_0 in p1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xu1_1 in p1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xu0_0 in p0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* half unit, 27 fF, on vss during the search and on vdd in service so the search rounds
+* half unit of its own 3.5 x 3.5 um plate, 27 fF, since no whole number of units makes half a step;
+* at vss during the search and at vdd in service, so the search rounds
 xuh in ph sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
-* plate drivers from the rippled vdd, each about 0.5 kohm for bit 4 (20 kohm of reactance
-* at 10 MHz) and scaled by weight, so the plates follow vdd within 3% in phase
-xd4 vdd vss q4b p4 hawkecho_plate_driver wp=8 wn=4
-xd3 vdd vss q3b p3 hawkecho_plate_driver wp=4 wn=2
-xd2 vdd vss q2b p2 hawkecho_plate_driver wp=2 wn=1
-xd1 vdd vss q1b p1 hawkecho_plate_driver wp=1 wn=0.5
+* plate drivers from the rippled vdd, on-resistance at ss_cold about 3% of the reactance of their units
+* at 10 MHz (bit 4: 0.49 kohm up and 0.36 kohm down against 18.8 kohm), so a set plate follows vdd
+xd4 vdd vss q4b p4 hawkecho_plate_driver wp=8 wn=2
+xd3 vdd vss q3b p3 hawkecho_plate_driver wp=4 wn=1
+xd2 vdd vss q2b p2 hawkecho_plate_driver wp=2 wn=0.5
+* minimum nfet from here on, 2.7 kohm against 150 kohm and more
+xd1 vdd vss q1b p1 hawkecho_plate_driver wp=1 wn=0.42
 xd0 vdd vss q0b p0 hawkecho_plate_driver wp=0.5 wn=0.42
 xdh vdd vss trimt ph hawkecho_plate_driver wp=0.42 wn=0.42
 

@@ -25,7 +25,7 @@ xp11 out in vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 
 * feedback, 10.0 kohm
 xrf out fb vss sky130_fd_pr__res_high_po_1p41 l=42.2
 
-* fixed part of the quadrature cancellation, 4.6 pF, with the trimmed array in
-* hawkecho_quadrature centred at qcode 16
-xcq in vdd sky130_fd_pr__cap_mim_m3_1 w=47.7 l=47.7
+* fixed part of the quadrature cancellation, 4.5 pF, centred on the extracted input with the array in
+* hawkecho_quadrature: the null falls at qcode 15 at tt, 11 at ss and 21 to 26 at ff
+xcq in vdd sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4
 .ends hawkecho_tia

@@ -7,7 +7,8 @@ import gdstk
 
 from devices import LAYERS, METALS, label, place, rect, snap, via_stack
 from frontend import CAPACITORS, draw_capacitors, draw_frontend
-from injector_array import draw_array
+from injector_array import ROW_Y, draw_array
+from quadrature import LINES, draw_drivers, draw_quadrature_array
 
 # corridor between the array's line ends and the front end, tracks from the line ends
 CORRIDOR = 8.0
@@ -31,7 +32,15 @@ NG1_DROP = 2.0
 NG_DROP = 4.0
 
 CODES = ("c4", "c3", "c2", "c1", "c0", "trim")
+QCODES = ("q4", "q3", "q2", "q1", "q0")
 BOTTOM_PINS = ("in", "rin", "vtia", "fb", "rfb", "vref")
+
+# quadrature array at the field's right end with Cq0 beside it, its lowest dummies clear of the field's edge
+QUAD_FLOOR = 4.0
+QUAD_GAP = 3.0
+# trimt climbs the corridor beside the front end to the half unit's driver
+TRIM_CLEARANCE = 0.7
+DRIVER_GAP = 2.5
 
 
 def stack(cell, x, y, bottom, top):
@@ -79,6 +88,8 @@ def draw_core():
     array_cell, array_pins = draw_array()
     frontend_cell, frontend_pins = draw_frontend()
     capacitors = draw_capacitors()
+    quad_cell, quad = draw_quadrature_array()
+    drivers_cell, driver_pins = draw_drivers()
 
     # array at the origin, its lines ending on the right
     place(top, array_cell, 0, 0)
@@ -125,9 +136,16 @@ def draw_core():
         cell, terminals = capacitors[name]
         placed[name] = place(top, cell, x, y, terminals, rotation=2 if rotated else 0)
 
-    # Cq and the low-pass capacitor are turned so that their bottom-plate tabs face away from the corridor
-    put("cq", right, source_floor + width["cq"], rotated=True)
-    x = right - width["cq"] - CAP_GAP - width["cin"]
+    # quadrature array against the field's right edge, Cq0 beside it, then xcin and the vq decoupling
+    (_, _), (quad_right, _) = quad_cell.bounding_box()
+    qx = snap(right - quad_right)
+    qy = snap(source_floor + QUAD_FLOOR)
+    quad = place(top, quad_cell, qx, qy, quad)
+    right_cq = snap(qx - QUAD_GAP)
+
+    # Cq0 and the low-pass capacitor are turned so that their bottom-plate tabs face away from the corridor
+    put("cq", right_cq, source_floor + width["cq"], rotated=True)
+    x = right_cq - width["cq"] - CAP_GAP - width["cin"]
     put("cin", x, source_floor)
     put("cvq", x - CAP_GAP - width["cvq"], source_floor)
     put("clp", right, sink_ceiling, rotated=True)
@@ -148,14 +166,18 @@ def draw_core():
     track = {name: snap(end + offset) for name, offset in TRACKS.items()}
     landing = snap(front["in"][1] + 0.1)
 
-    # in: one met2 run from the array to the front end, Cq down to it on met4
+    # in: one met2 run from the array to the front end, up the corridor on met4 to the quadrature buses,
+    # which run on through the array into Cq0's top plate
     horizontal(top, "met2", line["in"], end - 0.1, landing + 0.19, LINE)
     stack(top, landing, line["in"], "met1", "met2")
-    plate_in = placed["cq"]["in"][1]
-    strap = plate_in[1] + 0.8
-    horizontal(top, "met4", strap, plate_in[2] - 0.5, track["in"] + BUS / 2, BUS)
-    vertical(top, "met4", track["in"], line["in"], strap + BUS / 2, BUS)
+    bus_b = quad["bus_b"]
+    rect(top, "met4", bus_b[2] - 0.1, bus_b[1], track["in"] + BUS / 2, bus_b[3])
+    vertical(top, "met4", track["in"], line["in"], bus_b[3], BUS)
     stack(top, track["in"], line["in"], "met2", "met4")
+    plate_in = placed["cq"]["in"][1]
+    for name in ("bus_a", "bus_b"):
+        bus = quad[name]
+        rect(top, "met4", plate_in[2] - 0.5, bus[1], bus[0] + 0.1, bus[3])
 
     # rin: over in on met3 to the front end's upper rin track, xcin on met4
     horizontal(top, "met2", line["rin"], end - 0.1, track["rin"] + 0.19, LINE)
@@ -222,6 +244,43 @@ def draw_core():
         if x1 - x0 >= 3.5:
             stack_row(top, x0 + 1.0, x1 - 1.0, rail[1] + 0.2, rail[3] - 0.2, "met1", "met4", ("met2", "met3"), 1.5, 3.0)
 
+    # plate drivers above the front end, their lines level with the array's channel
+    front_edge = snap(fx + front_left)
+    dx = snap(front_edge + DRIVER_GAP + 0.5)
+    dy = snap((quad[LINES[0]][1] + quad[LINES[0]][3]) / 2 - driver_pins[LINES[0]][2])
+    place(top, drivers_cell, dx, dy)
+    drive = {name: (layer, snap(dx + x), snap(dy + y)) for name, (layer, x, y) in driver_pins.items()}
+    for name in LINES:
+        box = quad[name]
+        rect(top, "met3", box[2] - 0.1, box[1], drive[name][1] + 0.1, box[3])
+
+    # driver rails to the rings, vdd on met3 and vss on met4, landing inside the ring
+    for name, layer in (("vdd", "met3"), ("vss", "met4")):
+        _, x, y = drive[name]
+        land = x_right - 2.0
+        rect(top, "met1", x - 0.1, y - 0.5, land + 0.5, y + 0.5)
+        stack_row(top, land - 3.0, land + 0.5, y - 0.4, y + 0.4, "met1", layer, METALS[2:METALS.index(layer)], 1.5, 2.0)
+        rect(top, layer, land - 3.0, y - 0.5, outline[2], y + 0.5)
+
+    # trimt from the end of its line, along to the corridor and up beside the front end
+    trim_y = ROW_Y["trimt"]
+    trim_line = shape_at(array_cell, "met2", end - 40.0, trim_y)
+    x_from = snap(trim_line[2] - 0.3)
+    stack(top, x_from, trim_y, "met2", "met3")
+    x_trim = snap(front_edge - TRIM_CLEARANCE)
+    _, x_to, y_to = drive["trimt"]
+    horizontal(top, "met3", trim_y, x_from - 0.2, x_trim + 0.2, 0.4)
+    vertical(top, "met3", x_trim, trim_y - 0.2, y_to + 0.2, 0.4)
+    horizontal(top, "met3", y_to, x_trim - 0.2, x_to + 0.2, 0.4)
+    via_stack(top, (x_to - 0.075, y_to - 0.075, x_to + 0.075, y_to + 0.075), "met1", "met3", pads=False)
+    rect(top, "met2", x_to - 0.185, y_to - 0.185, x_to + 0.185, y_to + 0.185)
+
+    # quadrature code pins up to the top edge
+    for name in QCODES:
+        _, x, y = drive[name]
+        vertical(top, "met2", x, y - 0.16, outline[3], 0.32)
+        pins[name] = x
+
     # code pins on the left edge
     for name in CODES:
         _, x, y = array_pins[name]
@@ -232,6 +291,8 @@ def draw_core():
     for name in BOTTOM_PINS:
         label(top, "met2", name, pins[name], outline[1] + 0.2)
     label(top, "met2", "vq", track["vq"], outline[3] - 0.2)
+    for name in QCODES:
+        label(top, "met2", name, pins[name], outline[3] - 0.2)
     for name in CODES:
         label(top, "met2", name, outline[0] + 0.2, pins[name])
     middle = (outline[1] + outline[3]) / 2

@@ -23,3 +23,39 @@ def test_core_pins_labelled_in_the_top_cell(tmp_path):
     labels = {label.text for label in tops[0].labels}
     missing = [port for port in core_ports() if port not in labels]
     assert not missing, f"pins without a label in hawkecho_core: {missing}"
+
+
+def quadrature_plan():
+    sys.path.insert(0, os.path.join(ROOT, "layout"))
+    import quadrature
+
+    return quadrature
+
+
+def schematic_units():
+    with open(os.path.join(ROOT, "cells", "quadrature.spice")) as handle:
+        lines = [line.split() for line in handle if line.startswith("xu")]
+    counts = {}
+    for fields in lines:
+        counts[fields[2]] = counts.get(fields[2], 0) + 1
+    return counts
+
+
+def test_quadrature_array_holds_the_schematic_units():
+    quadrature = quadrature_plan()
+    drawn = {}
+    for bit in quadrature.ROW_0 + quadrature.ROW_1:
+        name = "ph" if bit == "h" else f"p{bit}"
+        drawn[name] = drawn.get(name, 0) + 1
+    assert drawn == schematic_units()
+
+
+def test_quadrature_bits_share_the_array_centre():
+    quadrature = quadrature_plan()
+    centre = ((quadrature.COLUMNS - 1) / 2, 0.5)
+    for bit in (4, 3, 2, 1):
+        sites = [(column, row) for row, bits in enumerate((quadrature.ROW_0, quadrature.ROW_1))
+                 for column, value in enumerate(bits) if value == bit]
+        assert len(sites) == 2 ** bit
+        centroid = (sum(s[0] for s in sites) / len(sites), sum(s[1] for s in sites) / len(sites))
+        assert centroid == centre, f"bit {bit} centres at {centroid}"
