@@ -1,4 +1,5 @@
-"""Model bench: fits model/hawkecho.va from block runs and compares it with the transistors over the 32 codes."""
+"""Model bench: fits model/hawkecho.va from runs of the core's blocks, then compares it with the
+transistors over the 32 in-phase codes at 1 MHz and the 32 quadrature codes at 5 MHz."""
 
 import math
 import os
@@ -16,19 +17,31 @@ from tools import measure  # noqa: E402
 MODEL_SOURCE = os.path.join(ROOT, "model", "hawkecho.va")
 MODEL_OSDI = os.path.join(ROOT, "build", "model", "hawkecho.osdi")
 
-FREQUENCY = 1e6
-SUPPLY_CODES = (0, 16, 31)
-TRANSIMPEDANCE_CODE = 16
+FIT_FREQUENCY = 1e6
+LOSS_FREQUENCY = 5e6
+INPHASE_FREQUENCY = 1e6
+QUADRATURE_FREQUENCY = 5e6
+INPHASE_QCODE = 16
+TOP = 31
+INJECTOR_POINTS = ((0, 0), (TOP, 0), (0, TOP))
+HELD_CODE = 16
 NOISE_CODE = 31
 FLOOR_DB = -45.0
 
 # fit windows
 POLE_FIT_BAND = (100e3, 30e6)
-POSTAMP_FIT_BAND = (100e3, 10e6)
+POSTAMP_FIT_BAND = (100e3, 30e6)
 NOISE_FIT_BAND = (10e3, 10e6)
+NOISE_BAND = (1e6, 10e6)
 
 TRANSDUCER = "5p"
 ADC_LOAD = "1p"
+
+# A held node sits on a 1 F capacitor to its own source, which leaves the operating point
+# alone; the series resistor is 1 mOhm to hold the node and 1 POhm to let it go.
+HOLD_ON = 1e-3
+HOLD_OFF = 1e15
+HELD_NODES = ("in", "fb", "vtia")
 
 
 class BenchError(RuntimeError):
@@ -56,12 +69,22 @@ def tagged(log, tag, count):
     return rows
 
 
-def by_code(rows, codes):
-    """Rows keyed by their first number, which must be exactly the codes asked for."""
-    table = {int(round(row[0])): row[1:] for row in rows}
-    if len(rows) != len(codes) or sorted(table) != sorted(codes):
-        raise BenchError(f"expected codes {sorted(codes)}, read {sorted(int(round(row[0])) for row in rows)}")
+def by_key(rows, keys, width=1):
+    """Rows keyed by their first width numbers, which must be exactly the keys asked for."""
+    def key(row):
+        values = tuple(int(round(value)) for value in row[:width])
+        return values[0] if width == 1 else values
+
+    table = {key(row): row[width:] for row in rows}
+    if len(rows) != len(keys) or sorted(table) != sorted(keys):
+        raise BenchError(f"expected {sorted(keys)}, read {sorted(key(row) for row in rows)}")
     return table
+
+
+def one(rows, tag):
+    if len(rows) != 1:
+        raise BenchError(f"expected one {tag} line, read {len(rows)}")
+    return rows[0]
 
 
 # fits
@@ -74,6 +97,11 @@ def vectors(frequency, values):
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
         raise BenchError("a fit was given nan or inf")
     return frequency, values
+
+
+def finite(*values):
+    if not all(math.isfinite(abs(value)) for value in values):
+        raise BenchError("a fit was given nan or inf")
 
 
 def fit_poles(frequency, response):
@@ -100,87 +128,213 @@ def fit_poles(frequency, response):
     return 1 / c0, scale / math.sqrt(b2), math.sqrt(b2) / b1
 
 
-def fit_single_pole(frequency, response):
-    """A0 and the pole (Hz) of A0 / (1 + s/p), by least squares on 1/response, weighted as fit_poles."""
+def fit_postamp(frequency, response):
+    """Gain, pole, and the pole and zero of a low doublet (Hz), of A0*(1 + s/z) / ((1 + s/p)*(1 + s/pd)).
+
+    N - H*D = 0 with N = a0 + a1*s and D = 1 + b1*s + b2*s^2 is linear in the coefficients
+    (Levy's method), each row weighted by 1/|H|; the lower root of D is the doublet's pole.
+    """
     frequency, response = vectors(frequency, np.asarray(response, dtype=complex))
     scale = float(frequency[-1])
     s = 1j * frequency / scale
-    weight = np.abs(response)
-    basis = np.column_stack([np.ones_like(s), s]) * weight[:, None]
-    target = weight / response
+    weight = 1 / np.abs(response)
+    basis = np.column_stack([np.ones_like(s), s, -response * s, -response * s * s]) * weight[:, None]
+    target = response * weight
     matrix = np.vstack([basis.real, basis.imag])
-    (c0, c1), *_ = np.linalg.lstsq(matrix, np.concatenate([target.real, target.imag]), rcond=None)
-    if c0 == 0 or c1 / c0 <= 0:
-        raise BenchError(f"post-amplifier fit has no real pole (c0 {c0:.4g}, c1 {c1:.4g})")
-    return 1 / c0, scale * c0 / c1
+    (a0, a1, b1, b2), *_ = np.linalg.lstsq(matrix, np.concatenate([target.real, target.imag]), rcond=None)
+    discriminant = b1 * b1 - 4 * b2
+    if a0 <= 0 or a1 <= 0 or b1 <= 0 or b2 <= 0 or discriminant <= 0:
+        raise BenchError(f"the post-amplifier is not a gain with a real doublet and pole ({a0:.4g}, {a1:.4g}, {b1:.4g}, {b2:.4g})")
+    slow = (b1 + math.sqrt(discriminant)) / 2
+    return a0, scale / (b2 / slow), scale / slow, scale * a0 / a1
 
 
-def fit_lines(codes, gains, inputs, transimpedance):
-    """Rf, G, k, gi0 and dgi from the in-phase supply gain and x = v(in)/v(vdd) at several codes.
+def fit_cubic(values, frequency, high_frequency):
+    """a0 to a3 of a0 + a1*s + a2*s^2 + a3*s^3 through a complex value at each of two frequencies.
 
-    In-phase gain (k - gi*Rf)*G/(1+G) and x = (k*G + gi*Rf)/(1+G) are both lines in the code,
-    so G is the ratio of their slopes. transimpedance is -Rf*G/(1+G).
+    The real part is a0 - a2*w^2 and the imaginary part over w is a1 - a3*w^2, each a line in w^2.
     """
-    codes = np.asarray(codes, dtype=float)
-    inphase = np.real(np.asarray(gains, dtype=complex))
-    x = np.real(np.asarray(inputs, dtype=complex))
-    if codes.size < 3 or inphase.size != codes.size or x.size != codes.size:
-        raise BenchError("the supply fit needs the gain and the input at three codes or more")
-
-    lines = np.column_stack([np.ones_like(codes), codes])
-    (a0, a1), *_ = np.linalg.lstsq(lines, inphase, rcond=None)
-    (x0, x1), *_ = np.linalg.lstsq(lines, x, rcond=None)
-    if a1 >= 0 or x1 <= 0:
-        raise BenchError(f"the supply gain does not fall as the code rises (slope {a1:.4g}, input slope {x1:.4g})")
-
-    loop_gain = -a1 / x1
-    g = loop_gain / (1 + loop_gain)
-    rf = -transimpedance / g
-    if rf <= 0:
-        raise BenchError("the transimpedance has the wrong sign")
-    return {"rf": rf, "loop_gain": loop_gain, "k": x0 + a0 / loop_gain, "gi0": (x0 - a0) / rf, "dgi": -a1 / (rf * g)}
+    low, high = complex(values[frequency]), complex(values[high_frequency])
+    finite(low, high)
+    omega, top = 2 * math.pi * frequency, 2 * math.pi * high_frequency
+    if not top > omega > 0:
+        raise BenchError("a cubic fit needs two rising frequencies")
+    spread = top * top - omega * omega
+    a2 = (low.real - high.real) / spread
+    a3 = (low.imag / omega - high.imag / top) / spread
+    return low.real + a2 * omega * omega, low.imag / omega + a3 * omega * omega, a2, a3
 
 
-def split_poles(rf, loop_gain, tia_pole, tia_q):
-    """Input capacitance Ct and the inverter's output pole (Hz) behind the TIA's pole pair.
+def fit_loop(supply_gain, input_gain, frequency):
+    """Loaded gain G, supply gain k and k's lead (s) of the inverter with Rf, its input and Rf's far end held.
 
-    With the inverter's gain G/(1 + s*To), the closed loop's denominator is
-    1 + s*(Rf*Ct + To)/(1+G) + s^2*Rf*Ct*To/(1+G), and the larger time constant is
-    taken as the input's, which carries the transducer.
+    supply_gain is v(vtia)/v(vdd), which is G*k*(1 + s*lead), and input_gain is v(vtia)/v(in) with
+    in and fb driven together, which is -G.
     """
-    b1 = 1 / (2 * math.pi * tia_pole * tia_q)
-    b2 = 1 / (2 * math.pi * tia_pole) ** 2
-    total, product = b1 * (1 + loop_gain), b2 * (1 + loop_gain)
+    finite(supply_gain, input_gain)
+    loop_gain = -complex(input_gain).real
+    if loop_gain <= 0:
+        raise BenchError(f"the inverter does not invert (gain {input_gain:.4g})")
+    k = complex(supply_gain) / -complex(input_gain)
+    if not 0 < k.real < 1:
+        raise BenchError(f"the inverter's supply gain k of {k.real:.4g} is outside 0 to 1")
+    return {"loop_gain": loop_gain, "k": k.real, "supply_lead": k.imag / (k.real * 2 * math.pi * frequency)}
+
+
+def fit_injector(admittances, frequency, loss_frequency):
+    """The supply's current into the held input, from the array's corners (0, 0), (31, 0) and (0, 31).
+
+    admittances maps (code, qcode, frequency) to the current into in and fb over v(vdd), each
+    (gi0 + code*dgi)*(1 - s*delay) + s*(Cq0 + qcode*dC) - s^2*(loss + code*unit_loss + qcode*array_loss)
+    + s^3*(dispersion + code*unit_dispersion). The part at code 0, the step a code and the step a
+    quadrature code are each a cubic in s, matched at both frequencies.
+    """
+    points = [(*point, at) for point in INJECTOR_POINTS for at in (frequency, loss_frequency)]
+    missing = [point for point in points if point not in admittances]
+    if missing or not loss_frequency > frequency:
+        raise BenchError(f"the injector fit has no admittance at {missing or 'a second frequency'}")
+    finite(*admittances.values())
+    at = (frequency, loss_frequency)
+    base = {f: complex(admittances[(0, 0, f)]) for f in at}
+    coded = {f: (complex(admittances[(TOP, 0, f)]) - base[f]) / TOP for f in at}
+    trimmed = {f: (complex(admittances[(0, TOP, f)]) - base[f]) / TOP for f in at}
+    gi0, fixed, base_square, base_cube = fit_cubic(base, *at)
+    dgi, unit_fixed, unit_square, unit_cube = fit_cubic(coded, *at)
+    _, unit, array_square, _ = fit_cubic(trimmed, *at)
+    if gi0 <= 0 or dgi <= 0:
+        raise BenchError(f"the injector's current does not rise with the code (gi0 {gi0:.4g}, dgi {dgi:.4g})")
+    if unit <= 0:
+        raise BenchError(f"the array's capacitance from vdd falls as qcode rises ({unit:.4g} F a step)")
+    delay = -unit_fixed / dgi
+    cq0 = fixed + gi0 * delay
+    if cq0 <= 0:
+        raise BenchError(f"Cq0 of {cq0:.4g} F is not positive")
+    return {
+        "gi0": gi0,
+        "dgi": dgi,
+        "unit_delay": delay,
+        "cq0": cq0,
+        "dc": unit,
+        "supply_loss": -base_square,
+        "unit_loss": -unit_square,
+        "array_loss": -array_square,
+        "supply_dispersion": base_cube,
+        "unit_dispersion": unit_cube,
+    }
+
+
+def fit_input(input_admittances, feedback_admittances, transfer_admittance, frequency, loss_frequency):
+    """The joined input's admittance at code 0 and per unit, Rf and Cf, with in, fb and vtia held.
+
+    input_admittances maps (code, frequency) to the current into in and fb over v(in) at codes 0
+    and 31, and feedback_admittances maps frequency to the same over v(fb); their sum is the joined
+    node's admittance, 1/Rf + gin + code*gu + s*(Ct + Cf + code*cu) - s^2*loss + s^3*dispersion,
+    matched at both frequencies. transfer_admittance is the current into in and fb over v(vtia),
+    1/Rf + s*Cf, at the first frequency.
+    """
+    at = (frequency, loss_frequency)
+    points = [(code, f) for code in (0, TOP) for f in at]
+    missing = [point for point in points if point not in input_admittances] + [f for f in at if f not in feedback_admittances]
+    if missing or not loss_frequency > frequency:
+        raise BenchError(f"the input fit has no admittance at {missing or 'a second frequency'}")
+    finite(*input_admittances.values(), *feedback_admittances.values(), transfer_admittance)
+    joined = {f: complex(input_admittances[(0, f)]) + complex(feedback_admittances[f]) for f in at}
+    per_unit = {f: (complex(input_admittances[(TOP, f)]) - complex(input_admittances[(0, f)])) / TOP for f in at}
+    conductance, capacitance, square, cube = fit_cubic(joined, *at)
+    unit_conductance, unit_capacitance, _, _ = fit_cubic(per_unit, *at)
+
+    feedback = complex(transfer_admittance).real
+    cf = complex(transfer_admittance).imag / (2 * math.pi * frequency)
+    if feedback <= 0:
+        raise BenchError(f"Rf's conductance of {feedback:.4g} S is not positive")
+    if not 0 < cf < capacitance:
+        raise BenchError(f"Cf of {cf:.4g} F does not lie within the input's {capacitance:.4g} F")
+    return {
+        "rf": 1 / feedback,
+        "gin": conductance - feedback,
+        "input_loss": -square,
+        "input_dispersion": cube,
+        "cf": cf,
+        "unit_conductance": unit_conductance,
+        "unit_capacitance": unit_capacitance,
+        "input_capacitance": capacitance,
+    }
+
+
+def split_poles(parameters, code, tia_pole, tia_q):
+    """Input capacitance Ct at the code and the inverter's output pole (Hz) behind the TIA's pole pair.
+
+    With the inverter's gain G/(1 + s*To) and the input's admittance Gin + s*Ct - s^2*loss, the
+    closed loop's denominator times (1 + G + Gin*Rf) is 1 + G + Gin*Rf + s*(Rf*(Ct + (1 + G)*Cf)
+    + To*(1 + Gin*Rf)) + s^2*(To*Rf*(Ct + Cf) - Rf*loss), and the larger time constant is taken
+    as the input's, which carries the transducer.
+    """
+    rf, loop_gain, cf = parameters["rf"], parameters["loop_gain"], parameters["cf"]
+    leak = (parameters["gin"] + code * parameters["unit_conductance"]) * rf
+    scale = 1 + loop_gain + leak
+    b1 = scale / (2 * math.pi * tia_pole * tia_q)
+    b2 = scale / (2 * math.pi * tia_pole) ** 2
+    total = b1 - rf * loop_gain * cf
+    product = (b2 + rf * parameters["input_loss"]) * (1 + leak)
     discriminant = total * total - 4 * product
-    if discriminant < 0:
+    if total <= 0 or discriminant < 0:
         raise BenchError(f"the TIA's poles (Q {tia_q:.3f}) do not split into an input and an output time constant")
     input_time = (total + math.sqrt(discriminant)) / 2
-    output_time = product / input_time
-    return input_time / rf, 1 / (2 * math.pi * output_time)
+    output_time = product / input_time / (1 + leak)
+    return input_time / rf - cf, 1 / (2 * math.pi * output_time)
 
 
-def fit_quadrature(codes, gains, inputs, parameters, ct, frequency):
-    """Cq and the units' delay from the quadrature supply gain at several codes.
+def inphase_gain(parameters, code):
+    """The model's in-phase supply gain at the TIA output, g*((1 + Gin*Rf)*k - gi*Rf)."""
+    rf, loop_gain = parameters["rf"], parameters["loop_gain"]
+    leak = (parameters["gin"] + code * parameters["unit_conductance"]) * rf
+    gi = parameters["gi0"] + code * parameters["dgi"]
+    return loop_gain / (1 + loop_gain + leak) * ((1 + leak) * parameters["k"] - gi * rf)
 
-    Quadrature part -w*Rf*g*(Cq*(1 - x) - Cin*x - gi*delay) with Cin = Ct - Cq, so
-    quadrature/(w*Rf*g) - Ct*x = -Cq + gi*delay, linear in Cq and the delay.
+
+def fit_reference(references, inphase, frequency, lagging=None, loss_frequency=None):
+    """Supply coupling at code 0 and per code, its lag, and the low-pass corner (Hz) of the
+    reference, with the TIA output held.
+
+    references maps two codes to v(vref)/v(vdd), each (ref_supply + code*ref_code)*(1 - s*lag)
+    + h/(1 + s/wp), where h is the replica's in-phase gain, taken to be the TIA's (inphase) at
+    the same code. The lag comes from lagging, the same at loss_frequency, and is taken as zero
+    at frequency, where the replica's share is far larger.
     """
-    codes = np.asarray(codes, dtype=float)
-    quadrature = np.imag(np.asarray(gains, dtype=complex))
-    x = np.real(np.asarray(inputs, dtype=complex))
-    g = parameters["loop_gain"] / (1 + parameters["loop_gain"])
-    gi = parameters["gi0"] + codes * parameters["dgi"]
-    target = quadrature / (2 * math.pi * frequency * parameters["rf"] * g) - ct * x
-    (cq, delay), *_ = np.linalg.lstsq(np.column_stack([-np.ones_like(codes), gi]), target, rcond=None)
-    if not 0 < cq < ct:
-        raise BenchError(f"Cq of {cq * 1e12:.3g} pF does not fit within the input's {ct * 1e12:.3g} pF")
-    return cq, delay
+    codes = sorted(references)
+    if len(codes) != 2 or sorted(inphase) != codes:
+        raise BenchError("the reference fit needs v(vref) and the in-phase gain at two codes")
+    finite(*references.values(), *inphase.values())
+
+    # the coupling is in phase, so the quadrature step is the replica's alone:
+    # Im(step) = -rise * y / (1 + y^2), with y = f/fp, taken on its root with the corner below f
+    rise = inphase[codes[1]] - inphase[codes[0]]
+    share = -complex(references[codes[1]] - references[codes[0]]).imag / rise if rise else 0
+    if not 0 < share < 0.5:
+        raise BenchError(f"the reference does not follow the replica through a low-pass (share {share:.4g})")
+    corner = frequency * 2 * share / (1 + math.sqrt(1 - 4 * share * share))
+    coupling = {code: (references[code] - inphase[code] / (1 + 1j * frequency / corner)).real for code in codes}
+    slope = (coupling[codes[1]] - coupling[codes[0]]) / (codes[1] - codes[0])
+    result = {"ref_supply": coupling[codes[0]] - codes[0] * slope, "ref_code": slope, "ref_pole": corner, "ref_lag": 0.0}
+    if lagging is not None:
+        if sorted(lagging) != codes:
+            raise BenchError("the reference's lag needs v(vref) at the same two codes")
+        finite(*lagging.values())
+        high = 2 * math.pi * loss_frequency
+        lags = []
+        for code in codes:
+            part = lagging[code] - inphase[code] / (1 + 1j * loss_frequency / corner)
+            if part.real <= 0:
+                raise BenchError(f"the reference's coupling at {loss_frequency:g} Hz is not in phase ({part:.4g})")
+            lags.append(-part.imag / (high * part.real))
+        result["ref_lag"] = sum(lags) / len(lags)
+    return result
 
 
-def fit_noise(frequency, density, ct):
+def fit_noise(frequency, density, capacitance):
     """White level (A/rtHz), flicker corner (Hz) and voltage noise (V/rtHz) of the input current noise.
 
-    density^2 = white^2 * (1 + corner/f) + (voltage * 2*pi*f * Ct)^2, linear in its three
+    density^2 = white^2 * (1 + corner/f) + (voltage * 2*pi*f * C)^2, linear in its three
     coefficients, each row weighted by 1/density^2 so that the relative error is minimised.
     """
     frequency, density = vectors(frequency, np.asarray(density, dtype=float))
@@ -190,7 +344,7 @@ def fit_noise(frequency, density, ct):
     (white, flicker, rising), *_ = np.linalg.lstsq(basis, np.ones_like(frequency), rcond=None)
     if white <= 0 or flicker < 0 or rising < 0:
         raise BenchError(f"the input noise is not white, flicker and a rise with frequency ({white:.4g}, {flicker:.4g}, {rising:.4g})")
-    return math.sqrt(white), flicker * scale / white, math.sqrt(rising) / (2 * math.pi * scale * ct)
+    return math.sqrt(white), flicker * scale / white, math.sqrt(rising) / (2 * math.pi * scale * capacitance)
 
 
 def largest_difference(model_db, transistor_db, floor_db=FLOOR_DB):
@@ -202,6 +356,13 @@ def largest_difference(model_db, transistor_db, floor_db=FLOOR_DB):
         raise BenchError(f"no code is above {floor_db} dB on the transistors")
     worst = max(counted, key=lambda code: abs(model_db[code] - transistor_db[code]))
     return abs(model_db[worst] - transistor_db[worst]), worst
+
+
+def least_gain(gains):
+    """The code of least supply gain over a complete 32-code sweep."""
+    if sorted(gains) != list(range(32)):
+        raise BenchError("the sweep does not hold the 32 codes")
+    return min(gains, key=lambda code: abs(gains[code]))
 
 
 def band(frequency, values, low, high):
@@ -219,19 +380,27 @@ def control_start(saved):
     return lines + (["save " + " ".join(saved)] if saved else [])
 
 
+def bits(value):
+    return [(bit, (value >> bit) & 1) for bit in (4, 3, 2, 1, 0)]
+
+
 def code_sources(vdd_node):
     # each code pin follows the supply as the kit's mux does
-    return [f"ec{bit} c{bit} 0 {vdd_node} 0 0" for bit in (4, 3, 2, 1, 0)]
+    return [f"ec{bit} c{bit} 0 {vdd_node} 0 0" for bit in (4, 3, 2, 1, 0)] + [
+        f"eq{bit} q{bit} 0 {vdd_node} 0 0" for bit in (4, 3, 2, 1, 0)
+    ]
 
 
-def set_code(code):
-    return [f"alter ec{bit} gain = {(code >> bit) & 1}" for bit in (4, 3, 2, 1, 0)]
+def set_codes(code, qcode):
+    return [f"alter ec{bit} gain = {level}" for bit, level in bits(code)] + [
+        f"alter eq{bit} gain = {level}" for bit, level in bits(qcode)
+    ]
 
 
-def supply_and_bias(vdd):
-    return [
-        f"vsup vsrc 0 dc {vdd:g} ac 1",
-        "rsup vsrc vdd 1",
+def supply_and_bias(vdd, stiff=False):
+    # the block runs drive in and vtia too, whose current through a supply resistor would move vdd
+    source = [f"vsup vdd 0 dc {vdd:g} ac 1"] if stiff else [f"vsup vsrc 0 dc {vdd:g} ac 1", "rsup vsrc vdd 1"]
+    return source + [
         f"vqsrc vqq 0 {chain.VQ:g}",
         "rvq vqq vq 1k",
         "iib vdd ibias 10u",
@@ -239,13 +408,37 @@ def supply_and_bias(vdd):
     ]
 
 
+def hold_lines(node):
+    return [f"ch{node} {node} h{node} 1", f"rh{node} h{node} d{node} {HOLD_ON:g}", f"vh{node} d{node} 0 dc 0 ac 0"]
+
+
+def drive(**levels):
+    """AC levels of the supply and of the holds' sources, every other one at zero."""
+    sources = {"sup": levels.get("sup", 0), **{node: levels.get(node, 0) for node in HELD_NODES}}
+    return [f"alter @v{'sup' if name == 'sup' else 'h' + name}[acmag] = {level:g}" for name, level in sources.items()]
+
+
+def release(*nodes):
+    return [f"alter rh{node} {HOLD_OFF:g}" for node in nodes]
+
+
+def point(frequency, lets, tag):
+    """One AC point, its complex results echoed after the tag as real and imaginary parts."""
+    lines = [f"ac lin 1 {frequency:g} {frequency:g}"]
+    names = []
+    for index, expression in enumerate(lets):
+        lines += [f"let p{index} = {expression}", f"let p{index}_re = real(p{index})", f"let p{index}_im = imag(p{index})"]
+        names += [f"$&p{index}_re", f"$&p{index}_im"]
+    return lines + [f'echo "{tag} {" ".join(names)}"', "destroy all"]
+
+
 def core_deck(header, netlist, vdd):
     lines = [
-        "hawkecho model characterisation: core supply gain, transimpedance and noise",
+        "hawkecho model characterisation: core blocks, transimpedance and noise",
         f".include {header}",
         f".include {netlist}",
         "",
-        "xcore vdd 0 in in rin rin vq c4 c3 c2 c1 c0 q4 q3 q2 q1 q0 trim vtia vref hawkecho_core",
+        "xcore vdd 0 in fb rin rin vq c4 c3 c2 c1 c0 q4 q3 q2 q1 q0 trim vtia vref hawkecho_core",
         "xpost vdd 0 vtia vref outp outn nbias ncas hawkecho_postamp",
         "xbias vdd 0 ibias nbias ncas vrst hawkecho_bias",
         "xdet vdd 0 outp outn vrst 0 vdd dec hawkecho_detector",
@@ -254,44 +447,59 @@ def core_deck(header, netlist, vdd):
         f"cloadp outp 0 {ADC_LOAD}",
         f"cloadn outn 0 {ADC_LOAD}",
         "vtrim trim 0 0",
-        *supply_and_bias(vdd),
+        *supply_and_bias(vdd, stiff=True),
         *code_sources("vdd"),
-        *[f"vq{bit} q{bit} 0 {vdd * ((16 >> bit) & 1):g}" for bit in (4, 3, 2, 1, 0)],
+        "",
+        "* in and fb joined for DC alone until the loop is closed",
+        f"rjoin in fb {HOLD_OFF:g}",
+        "ljoin in fb 1k",
+        *[line for node in HELD_NODES for line in hold_lines(node)],
         "",
     ]
     # no save list, since .noise writes nothing under one
     lines += control_start([])
+    lines += set_codes(HELD_CODE, INPHASE_QCODE)
+    lines += ["op", 'echo "@op $&v(in) $&v(outp) $&v(outn)"']
 
-    # supply gain and input at the fit codes
-    for code in SUPPLY_CODES:
-        lines += set_code(code)
-        lines += [
-            "op",
-            f'echo "@op {code} $&v(in) $&v(vtia) $&v(vref)"',
-            f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-            "let hs = (v(vtia)-v(vref))/v(vdd)",
-            "let x = v(in)/v(vdd)",
-            "let hs_re = real(hs)",
-            "let hs_im = imag(hs)",
-            "let x_re = real(x)",
-            "let x_im = imag(x)",
-            f'echo "@supply {code} $&hs_re $&hs_im $&x_re $&x_im"',
-            "destroy all",
-        ]
+    # in, fb and vtia held: the supply's current into in, and the reference
+    for code, qcode in INJECTOR_POINTS:
+        lines += set_codes(code, qcode) + drive(sup=1)
+        for frequency in (FIT_FREQUENCY, LOSS_FREQUENCY):
+            lines += point(frequency, ["(i(vhin)+i(vhfb))/v(vdd)", "v(vref)/v(vdd)"], f"@injector {code} {qcode} {frequency / 1e6:g}")
+    lines += set_codes(HELD_CODE, INPHASE_QCODE)
 
-    # transimpedance
-    lines += set_code(TRANSIMPEDANCE_CODE)
+    # admittances at in and fb, and from vtia into in
+    for code in (0, TOP):
+        lines += set_codes(code, INPHASE_QCODE) + drive(**{"in": 1})
+        for frequency in (FIT_FREQUENCY, LOSS_FREQUENCY):
+            lines += point(frequency, ["-(i(vhin)+i(vhfb))"], f"@input {code} {frequency / 1e6:g}")
+    lines += set_codes(HELD_CODE, INPHASE_QCODE)
+    lines += drive(fb=1)
+    for frequency in (FIT_FREQUENCY, LOSS_FREQUENCY):
+        lines += point(frequency, ["-(i(vhin)+i(vhfb))"], f"@feedback {frequency / 1e6:g}")
+    lines += drive(vtia=1) + point(FIT_FREQUENCY, ["i(vhin)+i(vhfb)"], "@transfer")
+
+    # vtia free, in and fb held: k*G, then -G with in and fb driven together
+    lines += release("vtia")
+    lines += drive(sup=1) + point(FIT_FREQUENCY, ["v(vtia)/v(vdd)"], "@supply")
+    lines += drive(**{"in": 1, "fb": 1}) + point(FIT_FREQUENCY, ["v(vtia)/v(in)"], "@gain")
+
+    # loop closed: transimpedance, the reference's share, and noise
+    lines += release("in", "fb") + ["alter rjoin 1m"] + drive()
+    lines += ["alter @iin[acmag] = 1"]
+    lines += point(FIT_FREQUENCY, ["v(vref)/v(vtia)"], "@reference")
+    for qcode in (0, TOP):
+        lines += set_codes(HELD_CODE, qcode)
+        lines += point(INPHASE_FREQUENCY, ["v(vtia)-v(vref)"], f"@transimpedance {qcode}")
+    lines += set_codes(HELD_CODE, INPHASE_QCODE)
     lines += [
-        "alter @vsup[acmag] = 0",
-        "alter @iin[acmag] = 1",
         "ac dec 20 10k 300meg",
-        "let zt = v(vtia)-v(vref)",
-        "wrdata zt.txt zt",
+        "let zt = v(vtia)",
+        "let post = (v(outp)-v(outn))/(v(vtia)-v(vref))",
+        "wrdata zt.txt zt post",
         "destroy all",
     ]
-
-    # input current noise, on the default solver
-    lines += set_code(NOISE_CODE)
+    lines += set_codes(NOISE_CODE, INPHASE_QCODE)
     lines += [
         "noise v(vtia,vref) iin dec 10 1k 100meg",
         "setplot noise1",
@@ -303,70 +511,51 @@ def core_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def postamp_deck(header, netlist, vdd, vtia, vref):
-    lines = [
-        "hawkecho model characterisation: post-amplifier gain and pole",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "xpost vdd 0 inp inn outp outn nbias ncas hawkecho_postamp",
-        "xbias vdd 0 ibias nbias ncas vrst hawkecho_bias",
-        "xdet vdd 0 outp outn vrst 0 vdd dec hawkecho_detector",
-        f"cloadp outp 0 {ADC_LOAD}",
-        f"cloadn outn 0 {ADC_LOAD}",
-        f"vinp inp 0 dc {vtia:.6g} ac 0.5",
-        f"vinn inn 0 dc {vref:.6g} ac 0.5 180",
-        *supply_and_bias(vdd),
-        "",
-    ]
-    lines += control_start(["v(outp)", "v(outn)"])
-    lines += [
-        "alter @vsup[acmag] = 0",
-        "op",
-        'echo "@common $&v(outp) $&v(outn)"',
-        "ac dec 20 10k 1g",
-        "let gain = v(outp)-v(outn)",
-        "wrdata postamp.txt gain",
-        'echo "@end"',
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def sweep_lines(frequency, tag, setting):
+    lines = []
+    for code in range(32):
+        lines += setting(code)
+        lines += point(frequency, ["(v(outp)-v(outn))/v(vdd)"], f"{tag} {code}")
+    return lines
 
 
-def model_deck(osdi, parameters, vdd):
+def model_deck(osdi, parameters, vdd, quadrature_code=None):
+    """The model's 32 in-phase codes at 1 MHz, and with a quadrature_code its 32 quadrature codes
+    at 5 MHz, its transimpedance and its input noise at qcode 0 and 31."""
     values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
     lines = [
-        "hawkecho model over the 32 codes",
+        "hawkecho model over the codes",
         "* the transducer is part of the model's cin, so it has no capacitor here",
-        "nmodel vdd 0 in outp outn hawkecho_model code=0",
+        f"nmodel vdd 0 in outp outn hawkecho_model code=0 qcode={INPHASE_QCODE}",
         f".model hawkecho_model hawkecho {values}",
         f"vsup vsrc 0 dc {vdd:g} ac 1",
         "rsup vsrc vdd 1",
+        "iin 0 in dc 0 ac 0",
         f"cloadp outp 0 {ADC_LOAD}",
         f"cloadn outn 0 {ADC_LOAD}",
         "",
         ".control",
         f"pre_osdi {osdi}",
         "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
     ]
-    for code in range(32):
-        lines += [
-            f"alter nmodel code = {code}",
-            f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-            "let gain = (v(outp)-v(outn))/v(vdd)",
-            "let inphase = real(gain)",
-            "let quadrature = imag(gain)",
-            f'echo "@model {code} $&inphase $&quadrature"',
-            "destroy all",
-        ]
+    lines += sweep_lines(INPHASE_FREQUENCY, "@model", lambda code: [f"alter nmodel code = {code}"])
+    if quadrature_code is not None:
+        lines.append(f"alter nmodel code = {quadrature_code}")
+        lines += sweep_lines(QUADRATURE_FREQUENCY, "@qmodel", lambda qcode: [f"alter nmodel qcode = {qcode}"])
+        lines += ["alter @vsup[acmag] = 0", "alter @iin[acmag] = 1"]
+        for qcode in (0, TOP):
+            lines += [f"alter nmodel qcode = {qcode}"]
+            lines += point(INPHASE_FREQUENCY, ["v(outp)-v(outn)"], f"@ztmodel {qcode}")
+            lines += [f"noise v(outp,outn) iin dec 20 100k 100meg", "setplot noise1", f"wrdata model_noise_{qcode}.txt inoise_spectrum", "destroy all"]
     lines += ['echo "@end"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def transistor_deck(header, netlist, cells_file, vdd):
+def transistor_deck(header, netlist, cells_file, vdd, title, control_lines):
     lines = [
-        "hawkecho transistors over the 32 codes",
+        title,
         f".include {header}",
         f".include {netlist}",
         f".include {cells_file}",
@@ -374,7 +563,6 @@ def transistor_deck(header, netlist, cells_file, vdd):
         "",
         "xdut vdd 0 in outp outn ibias vq trim cin4 cin3 cin2 cin1 cin0 qin4 qin3 qin2 qin1 qin0"
         " 0 0 0 0 0 0 0 0 0 0 0 0 dec hawkecho",
-        *[f"vq{bit} qin{bit} 0 {vdd * ((16 >> bit) & 1):g}" for bit in (4, 3, 2, 1, 0)],
         f"ctrans in 0 {TRANSDUCER}",
         f"cloadp outp 0 {ADC_LOAD}",
         f"cloadn outn 0 {ADC_LOAD}",
@@ -384,21 +572,26 @@ def transistor_deck(header, netlist, cells_file, vdd):
     ]
     for bit in (4, 3, 2, 1, 0):
         lines += [f"vcin{bit} cinq{bit} 0 dc 0", f"rcin{bit} cinq{bit} cin{bit} 100"]
+        lines += [f"vqin{bit} qinq{bit} 0 dc 0", f"rqin{bit} qinq{bit} qin{bit} 100"]
     lines.append("")
     lines += control_start(["v(outp)", "v(outn)", "v(vdd)"])
-    for code in range(32):
-        lines += chain.code_pin_lines(code, vdd)
-        lines += [
-            "op",
-            f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-            "let gain = (v(outp)-v(outn))/v(vdd)",
-            "let inphase = real(gain)",
-            "let quadrature = imag(gain)",
-            f'echo "@transistors {code} $&inphase $&quadrature"',
-            "destroy all",
-        ]
+    lines += control_lines
     lines += ['echo "@end"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def qcode_pin_lines(qcode, vdd):
+    return [f"alter vqin{bit} dc = {level:g}" for bit, level in zip((4, 3, 2, 1, 0), chain.code_levels(qcode, vdd))]
+
+
+def inphase_control(vdd):
+    lines = qcode_pin_lines(INPHASE_QCODE, vdd)
+    return lines + sweep_lines(INPHASE_FREQUENCY, "@transistors", lambda code: chain.code_pin_lines(code, vdd))
+
+
+def quadrature_control(vdd, code):
+    lines = chain.code_pin_lines(code, vdd)
+    return lines + sweep_lines(QUADRATURE_FREQUENCY, "@qtransistors", lambda qcode: qcode_pin_lines(qcode, vdd))
 
 
 # runs
@@ -419,50 +612,79 @@ def compiled_model():
     return MODEL_OSDI
 
 
+def complex_row(row):
+    if len(row) % 2:
+        raise BenchError("a complex row has an odd count of numbers")
+    return [complex(row[index], row[index + 1]) for index in range(0, len(row), 2)]
+
+
 def characterise(run_dir, header, netlist, vdd):
     log = run_session(run_dir, "core", core_deck(header, netlist, vdd))
-    operating = by_code(tagged(log, "@op", 4), SUPPLY_CODES)
-    supply = by_code(tagged(log, "@supply", 5), SUPPLY_CODES)
+    vin, outp, outn = one(tagged(log, "@op", 3), "@op")
+    injector_points = [(*point, frequency / 1e6) for point in INJECTOR_POINTS for frequency in (FIT_FREQUENCY, LOSS_FREQUENCY)]
+    rows = by_key(tagged(log, "@injector", 7), injector_points, 3)
+    injector = {(code, qcode, megahertz * 1e6): complex_row(row) for (code, qcode, megahertz), row in rows.items()}
+    input_points = [(code, frequency / 1e6) for code in (0, TOP) for frequency in (FIT_FREQUENCY, LOSS_FREQUENCY)]
+    inputs = by_key(tagged(log, "@input", 4), input_points, 2)
+    input_admittances = {(code, megahertz * 1e6): complex_row(row)[0] for (code, megahertz), row in inputs.items()}
+    feedback = by_key(tagged(log, "@feedback", 3), [frequency / 1e6 for frequency in (FIT_FREQUENCY, LOSS_FREQUENCY)])
+    feedback_admittances = {megahertz * 1e6: complex_row(row)[0] for megahertz, row in feedback.items()}
+    transfer_admittance, = complex_row(one(tagged(log, "@transfer", 2), "@transfer"))
+    supply_gain, = complex_row(one(tagged(log, "@supply", 2), "@supply"))
+    input_gain, = complex_row(one(tagged(log, "@gain", 2), "@gain"))
+    reference, = complex_row(one(tagged(log, "@reference", 2), "@reference"))
+    core_zt = {qcode: complex_row(row)[0] for qcode, row in by_key(tagged(log, "@transimpedance", 3), (0, TOP)).items()}
+
+    parameters = fit_input(input_admittances, feedback_admittances, transfer_admittance, FIT_FREQUENCY, LOSS_FREQUENCY)
+    input_capacitance = parameters.pop("input_capacitance")
+    parameters.update(fit_loop(supply_gain, input_gain, FIT_FREQUENCY))
+    parameters.update(fit_injector({point: values[0] for point, values in injector.items()}, FIT_FREQUENCY, LOSS_FREQUENCY))
 
     zt = measure.read_wrdata(os.path.join(run_dir, "zt.txt"))
-    transimpedance, tia_pole, tia_q = fit_poles(*band(zt["frequency"], zt["zt"], *POLE_FIT_BAND))
+    _, tia_pole, tia_q = fit_poles(*band(zt["frequency"], zt["zt"], *POLE_FIT_BAND))
+    ct, output_pole = split_poles(parameters, HELD_CODE, tia_pole, tia_q)
+    parameters["output_pole"] = output_pole
+    # the held input gives Cin; the pole pair's own Ct stays a check on it
+    parameters["cin0"] = input_capacitance - parameters["cf"] - parameters["cq0"] - TOP * parameters["dc"]
+    if parameters["cin0"] <= 0:
+        raise BenchError(f"the held input leaves no capacitance to ground ({parameters['cin0']:.4g} F)")
 
-    codes = list(SUPPLY_CODES)
-    gains = [complex(supply[code][0], supply[code][1]) for code in codes]
-    inputs = [complex(supply[code][2], supply[code][3]) for code in codes]
-    parameters = fit_lines(codes, gains, inputs, transimpedance)
-    ct, output_pole = split_poles(parameters["rf"], parameters["loop_gain"], tia_pole, tia_q)
-    cq, delay = fit_quadrature(codes, gains, inputs, parameters, ct, FREQUENCY)
-    parameters.update({"output_pole": output_pole, "unit_delay": delay, "cq": cq, "cin": ct - cq})
+    references = {code: injector[(code, 0, FIT_FREQUENCY)][1] for code in (0, TOP)}
+    lagging = {code: injector[(code, 0, LOSS_FREQUENCY)][1] for code in (0, TOP)}
+    inphase = {code: inphase_gain(parameters, code) for code in (0, TOP)}
+    parameters["ref_tia"] = reference.real
+    parameters.update(fit_reference(references, inphase, FIT_FREQUENCY, lagging, LOSS_FREQUENCY))
 
+    noise_capacitance = ct + (NOISE_CODE - HELD_CODE) * parameters["unit_capacitance"] + parameters["cf"]
     noise = measure.read_wrdata(os.path.join(run_dir, "noise.txt"))
-    white, corner, voltage = fit_noise(*band(noise["frequency"], noise["inoise_spectrum"], *NOISE_FIT_BAND), ct)
+    white, corner, voltage = fit_noise(*band(noise["frequency"], noise["inoise_spectrum"], *NOISE_FIT_BAND), noise_capacitance)
 
-    vin, vtia, vref = operating[TRANSIMPEDANCE_CODE]
-    log = run_session(run_dir, "postamp", postamp_deck(header, netlist, vdd, vtia, vref))
-    common = tagged(log, "@common", 2)
-    if len(common) != 1:
-        raise BenchError("the post-amplifier gave no operating point")
-    post = measure.read_wrdata(os.path.join(run_dir, "postamp.txt"))
-    gain, pole = fit_single_pole(*band(post["frequency"], post["gain"], *POSTAMP_FIT_BAND))
+    gain, pole, doublet_pole, doublet_zero = fit_postamp(*band(zt["frequency"], zt["post"], *POSTAMP_FIT_BAND))
 
     parameters.update(
         {
             "vdd_nominal": vdd,
             "vin": vin,
-            "vcm": 0.5 * sum(common[0]),
+            "vcm": 0.5 * (outp + outn),
             "gain": gain,
             "pole": pole,
+            "doublet_pole": doublet_pole,
+            "doublet_zero": doublet_zero,
             "noise_white": white,
             "noise_corner": corner,
             "noise_voltage": voltage,
         }
     )
-    return parameters
+    checks = {
+        "held_input_capacitance": input_capacitance - parameters["cf"] + HELD_CODE * parameters["unit_capacitance"],
+        # Ct that the closed loop's pole pair shows at the held code, against the held input's
+        "transimpedance_capacitance": ct,
+    }
+    return parameters, checks, core_zt
 
 
 def sweep(log, tag):
-    rows = by_code(tagged(log, tag, 3), range(32))
+    rows = by_key(tagged(log, tag, 3), range(32))
     return {code: complex(*rows[code]) for code in range(32)}
 
 
@@ -472,6 +694,16 @@ def decibels(gains):
     return {code: 20 * math.log10(abs(gain)) for code, gain in gains.items()}
 
 
+def print_sweep(name, model, transistors):
+    model_db, transistor_db = decibels(model), decibels(transistors)
+    for code in range(32):
+        print(
+            f"{name} {code:2d} model {model_db[code]:8.2f} dB ({model[code].real:+.5f} {model[code].imag:+.5f}j)"
+            f" transistors {transistor_db[code]:8.2f} dB ({transistors[code].real:+.5f} {transistors[code].imag:+.5f}j)"
+        )
+    return largest_difference(model_db, transistor_db)
+
+
 def main():
     run_dir = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
@@ -479,27 +711,43 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     osdi = compiled_model()
-    parameters = characterise(run_dir, header, netlist, vdd)
-
-    model = sweep(run_session(run_dir, "model", model_deck(osdi, parameters, vdd)), "@model")
+    parameters, checks, core_zt = characterise(run_dir, header, netlist, vdd)
 
     with open(netlist) as handle:
         cells_file = os.path.join(run_dir, "standard_cells.spice")
         with open(cells_file, "w") as out:
             out.write(chain.standard_cells(handle.read()))
-    transistors = sweep(run_session(run_dir, "transistors", transistor_deck(header, netlist, cells_file, vdd)), "@transistors")
+    title = "hawkecho transistors over the 32 in-phase codes"
+    transistors = sweep(run_session(run_dir, "transistors", transistor_deck(header, netlist, cells_file, vdd, title, inphase_control(vdd))), "@transistors")
+    quadrature_code = least_gain(transistors)
+    title = "hawkecho transistors over the 32 quadrature codes"
+    deck = transistor_deck(header, netlist, cells_file, vdd, title, quadrature_control(vdd, quadrature_code))
+    qtransistors = sweep(run_session(run_dir, "quadrature", deck), "@qtransistors")
 
-    model_db, transistor_db = decibels(model), decibels(transistors)
-    for code in range(32):
-        print(
-            f"code {code:2d} model {model_db[code]:8.2f} dB ({model[code].real:+.5f} {model[code].imag:+.5f}j)"
-            f" transistors {transistor_db[code]:8.2f} dB ({transistors[code].real:+.5f} {transistors[code].imag:+.5f}j)"
-        )
+    log = run_session(run_dir, "model", model_deck(osdi, parameters, vdd, quadrature_code))
+    model, qmodel = sweep(log, "@model"), sweep(log, "@qmodel")
+    ztmodel = {qcode: complex_row(row)[0] for qcode, row in by_key(tagged(log, "@ztmodel", 3), (0, TOP)).items()}
+    noise = {}
+    for qcode in (0, TOP):
+        spectrum = measure.read_wrdata(os.path.join(run_dir, f"model_noise_{qcode}.txt"))
+        noise[qcode] = measure.band_noise(spectrum["frequency"], spectrum["inoise_spectrum"], *NOISE_BAND)
+
+    error, code = print_sweep("code", model, transistors)
+    qerror, qcode = print_sweep("qcode", qmodel, qtransistors)
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")
-    error, code = largest_difference(model_db, transistor_db)
+    for name, value in checks.items():
+        print(f"{name} = {value:.6g}")
+    for qcode_core in (0, TOP):
+        print(f"core_transimpedance_q{qcode_core}_dbohm = {20 * math.log10(abs(core_zt[qcode_core])):.4f}")
+    for qcode_model in (0, TOP):
+        print(f"model_transimpedance_q{qcode_model}_dbohm = {20 * math.log10(abs(ztmodel[qcode_model])):.4f}")
+        print(f"model_noise_q{qcode_model}_pa = {noise[qcode_model] * 1e12:.4f}")
+    print(f"quadrature_sweep_code = {quadrature_code}")
     print(f"psr_error_code = {code}")
     print(f"psr_error_db = {error:.4g}")
+    print(f"qpsr_error_code = {qcode}")
+    print(f"qpsr_error_db = {qerror:.4g}")
 
 
 if __name__ == "__main__":

@@ -87,7 +87,9 @@ xrn3 n3 vss vss sky130_fd_pr__res_high_po_0p35 l=540
 xr1 ng0 ng1 vss sky130_fd_pr__res_high_po_0p35 l=1100
 xc1 ng1 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xr2 ng1 ng vss sky130_fd_pr__res_high_po_0p35 l=1100
-xc2 ng vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* second plate smaller than the first, to make up for the sink gates on ng, which grew
+* with the replica's w=2 l=4 sinks and had slowed start-up past 200 us (ff_hot_rchigh)
+xc2 ng vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 .ends hawkecho_sink_bias
 
 .subckt hawkecho_dump vdd vss dump

@@ -24,7 +24,7 @@ CAPACITORS = {
     "clp": (70.7, 70.7, "vref", "vss"),
     "cvq": (50, 50, "vq", "vss"),
     "cng1": (50, 50, "ng1", "vss"),
-    "cng": (50, 50, "ng", "vss"),
+    "cng": (39, 39, "ng", "vss"),
 }
 
 VIA1_PAD = 0.32
