@@ -1,11 +1,15 @@
 Design notes
 ============
 
-Each section below records a design failure met while the first cut was
-brought up, with its cause and its fix. Every figure is a schematic
-simulation. "signoff sim" means ``signoff sim signoff/hawkecho.toml BENCH
---corner CORNER``, "the corner run" means ``signoff run
-signoff/hawkecho.toml`` (doc/results.md), and "scratch" means a deck outside
+Each section below records a design failure met while the channel was
+brought up, with its cause and its fix. Each figure names the run and the
+netlist that gave it. "signoff sim" means ``signoff sim signoff/hawkecho.toml
+BENCH --corner CORNER``, and "the corner run" means ``signoff run
+signoff/hawkecho.toml`` as it stood when the section was written: up to
+"Layout of the core" every block was simulated from its schematic, and from
+there on hawkecho_core from its extraction unless the section says otherwise.
+doc/results.md holds only the latest corner run, on the extracted core, so the
+earlier schematic figures below are not in it. "scratch" means a deck outside
 the project built from the project's cells and the kit's corner models, such
 as the chain bench's sweep alone at a fixed supply. The post-amplifier's and
 the detector's own failures are in doc/notes/postamp_bias_detector.md.
@@ -105,8 +109,8 @@ offset alone, which the session saves.
 Figures far from the plan
 -------------------------
 
-These come from ``signoff run signoff/hawkecho.toml`` on the schematic
-netlists (doc/results.md).
+These come from the corner run on the schematic netlists of every block,
+before the core was drawn.
 
 Bandwidth is 46 MHz at tt and 35 MHz at ss_cold, against the plan's 18 MHz.
 Each inverter device runs near gm/ID 11 at 0.4 mA, so gmn + gmp is 8.6 mS

@@ -88,12 +88,13 @@ def test_model_table_scales_each_parameter(tmp_path):
     for index, corner in enumerate(datasheet.CORNERS):
         (tmp_path / corner).mkdir()
         values = {name: 1.0 for name, *_ in datasheet.MODEL_FIGURES}
-        values.update(rf=10e3 + index, cq=6e-12, psr_error_db=0.5 * index)
+        values.update(rf=10e3 + index, cq0=6e-12, psr_error_db=0.5 * index, qpsr_error_db=0.25 * index)
         write_log(tmp_path / corner, "".join(f"{name} = {value}\n" for name, value in values.items()))
     rows = {line.split("|")[1].strip(): line.split("|")[2:-1] for line in datasheet.model_table(str(tmp_path)) if line.startswith("| ")}
     assert [cell.strip() for cell in rows["Rf (kOhm)"]] == ["10", "10", "10", "10", "10"]
-    assert rows["Cq (pF)"][0].strip() == "6"
-    assert [cell.strip() for cell in rows["agreement (dB)"]] == ["0", "0.5", "1", "1.5", "2"]
+    assert rows["Cq0 (pF)"][0].strip() == "6"
+    assert [cell.strip() for cell in rows["agreement, in-phase codes (dB)"]] == ["0", "0.5", "1", "1.5", "2"]
+    assert [cell.strip() for cell in rows["agreement, quadrature codes (dB)"]] == ["0", "0.25", "0.5", "0.75", "1"]
 
 
 def test_model_table_needs_every_corner(tmp_path):

@@ -61,34 +61,28 @@ def transimpedance(out, ac_dir):
     figure.savefig(os.path.join(out, "transimpedance.png"), dpi=100)
 
 
-def supply_gain(out, chain_dirs):
+def code_sweep(out, chain_dirs, tag, xlabel, ylabel, name):
+    """Supply to output over a 32-code sweep of the chain bench, one line a corner."""
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for chain_dir in chain_dirs:
-        points = sweep_of(chain_dir)
+        points = sweep_of(chain_dir, tag)
         codes = list(range(32))
         axes.plot(codes, [20 * math.log10(abs(points[code])) for code in codes], marker=".", label=os.path.basename(chain_dir))
     axes.axhline(-20, color="k", linewidth=0.8, linestyle="--")
-    axes.set_xlabel("code")
-    axes.set_ylabel("supply to output at 1 MHz (dB)")
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(os.path.join(out, "supply_gain.png"), dpi=100)
+    figure.savefig(os.path.join(out, name), dpi=100)
+
+
+def supply_gain(out, chain_dirs):
+    code_sweep(out, chain_dirs, "@sweep", "code", "supply to output at 1 MHz (dB)", "supply_gain.png")
 
 
 def quadrature_gain(out, chain_dirs):
-    figure, axes = plt.subplots(figsize=(5, 3.2))
-    for chain_dir in chain_dirs:
-        points = sweep_of(chain_dir, "@qsweep")
-        codes = list(range(32))
-        axes.plot(codes, [20 * math.log10(abs(points[code])) for code in codes], marker=".", label=os.path.basename(chain_dir))
-    axes.axhline(-20, color="k", linewidth=0.8, linestyle="--")
-    axes.set_xlabel("quadrature code")
-    axes.set_ylabel("supply to output at 5 MHz (dB)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(os.path.join(out, "quadrature_gain.png"), dpi=100)
+    code_sweep(out, chain_dirs, "@qsweep", "quadrature code", "supply to output at 5 MHz (dB)", "quadrature_gain.png")
 
 
 def trimmed_gain(out, chain_dirs):
