@@ -44,6 +44,11 @@ SUPPLY_HIGH = 1.88
 SUPPLY_RAMP = CLOCK
 LOGIC_HIGH = 1.8
 
+# The tester writes the quadrature code found plus two, capped at 31. The quadrature null moves
+# up with temperature, since x follows k and k rises with it, most at ff (about five codes from
+# 27 to 85 C, one at ss), so two codes centre the code shipped from 27 C on that drift.
+QUADRATURE_CENTRING = 2
+
 # quadrature sweep and the trimmed supply gain across the echo band
 QUADRATURE_FREQUENCY = 5e6
 BAND = (0.3e6, 1e6, 3e6, 5e6)
@@ -160,8 +165,8 @@ def search_block(label, vdd, temp, quadrature):
     # keep the codes in variables, since the vectors go with the plot
     for bit in (4, 3, 2, 1, 0):
         lines += [f"let level = {vdd:g}*({label}_bit{bit} gt 0.9)", f"set {label}_level{bit} = $&level"]
-        if quadrature:
-            lines += [f"let level = {vdd:g}*({label}_qbit{bit} gt 0.9)", f"set {label}_qlevel{bit} = $&level"]
+    if quadrature:
+        lines += service_qcode_lines(label, vdd)
     lines += [
         "let vdiff = v(outp)-v(outn)",
         f"wrdata search_{label}.txt v(vdd) vdiff v(xdut.cmp_clk) v(xdut.cmp_rst) v(dec) v(done)",
@@ -169,6 +174,30 @@ def search_block(label, vdd, temp, quadrature):
         "alter @vtrim[pwl] = [ 0 0 1 0 ]",
         "destroy all",
     ]
+    return lines
+
+
+def service_qcode(found):
+    """The quadrature code that the tester writes for the code that the search found."""
+    if isinstance(found, bool) or not isinstance(found, int) or not 0 <= found <= 31:
+        raise BenchError(f"no quadrature code: {found!r}")
+    return min(31, found + QUADRATURE_CENTRING)
+
+
+def service_qcode_lines(label, vdd):
+    """The same in the session, into the variables that apply_qcode_lines reads."""
+    rest = f"{label}_rest"
+    lines = [
+        f"let {rest} = {label}_qcode + {QUADRATURE_CENTRING}",
+        f"let {rest} = {rest} - ({rest} gt 31)*({rest} - 31)",
+    ]
+    for bit in (4, 3, 2, 1, 0):
+        lines += [
+            f"let {label}_b = floor({rest}/{1 << bit})",
+            f"let {rest} = {rest} - {1 << bit}*{label}_b",
+            f"let level = {vdd:g}*{label}_b",
+            f"set {label}_qlevel{bit} = $&level",
+        ]
     return lines
 
 
@@ -248,7 +277,8 @@ def control(vdd, temp, shipped):
     """The chain at the corner: code sweep, search, and the channel trimmed with the codes it ships with.
 
     shipped is None at the shipping temperature, where this session's own search finds both
-    codes; elsewhere it is the (code, qcode) pair found by the shipping session.
+    codes; elsewhere it is the (code, qcode) pair found by the shipping session. Either way the
+    channel is trimmed with the code found and the tester's quadrature code, service_qcode.
     """
     lines = session_start() + fingerprint_lines(temp)
 
@@ -267,7 +297,7 @@ def control(vdd, temp, shipped):
         lines += apply_code_lines("corner") + apply_qcode_lines("corner")
     else:
         lines += search_block("corner", vdd, temp, quadrature=False)
-        lines += code_pin_lines(shipped[0], vdd) + qcode_pin_lines(shipped[1], vdd)
+        lines += code_pin_lines(shipped[0], vdd) + qcode_pin_lines(service_qcode(shipped[1]), vdd)
 
     # trimmed channel across the band
     lines += ["op", *LINE_LETS, *QLINE_LETS, f'echo "@trimlines {LINES_ECHO} {QLINES_ECHO}"']
@@ -475,7 +505,8 @@ def results(run_dir, log, vdd, temp):
     label = "corner" if shipping else "shipped"
     if label not in full:
         raise BenchError(f"the search at the shipping temperature gave no {'codes' if shipping else 'code'}")
-    code_shipped, qcode_shipped = int(full[label][0]), int(full[label][1])
+    code_shipped, qcode_searched = int(full[label][0]), int(full[label][1])
+    qcode_shipped = service_qcode(qcode_searched)
     figures += [
         ("code_found", code_found),
         ("code_error", abs(code_found - code_best)),
@@ -495,8 +526,9 @@ def results(run_dir, log, vdd, temp):
         ("qcode_best", qcode_best),
         ("qpsr_best_db", decibels(qsweep[qcode_best])),
         ("qpsr_mid_db", decibels(qsweep[16])),
-        ("qcode_found", qcode_shipped),
-        ("qcode_error", abs(qcode_shipped - qcode_best)),
+        ("qcode_found", qcode_searched),
+        ("qcode_error", abs(qcode_searched - qcode_best)),
+        ("qcode_shipped", qcode_shipped),
     ]
 
     # the trimmed channel across the band

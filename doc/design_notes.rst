@@ -301,7 +301,109 @@ corners. The planted model fault was first aimed at the bandwidth row, but a
 decade-wide detector coupling capacitor and loads drawn in 0.35 um poly both
 left the bandwidth above 18 MHz. The fault is the post-amplifier's loads a
 decade long, which pushes the pair into triode (fitted gain 2.0 at tt falls to
-0.03) and fails the transimpedance row at every corner.
+0.03) and fails the transimpedance row at every corner. It never ran the
+model, so it has been replaced by a slip in the injector's select lines that
+model_agreement catches (see "The quadrature model row missed by 14.75 dB"
+below).
+
+The output offset followed the process through the replica's narrow sinks
+------------------------------------------------------------------------
+
+With the quadrature trim in, the hd2 row was given five mismatch samples at
+ff_hot, the corner with the least margin. The untrimmed output offset, which
+hd2 follows, spread over the corners from +15.6 mV at ss_cold to -13.3 mV at
+ff_hot without mismatch (``signoff sim ... ac --corner CORNER --schematic``),
+and hd2 on the five samples at ff_hot lay between -46.95 and -40.96 dBc
+(``signoff sim ... hd2 --corner ff_hot --samples 5 --schematic``). The cause
+was the replica's w=1 sinks: their narrow-width threshold leaves them about 6%
+short of their units, which the shorter degeneration corrected at tt alone, so
+the replica's DC current through 4·Rf moved with the threshold over process,
+by about 5.5 mV at the output for each 1% of the replica's sink current.
+
+The replica's sinks are now w=2 l=4, whose threshold follows the main sinks'
+(w=4 l=2) over the corners, with their degeneration 3.3% shorter (rsink 0.967
+in cells/replica.spice, and the same lengths in layout/injector_array.py). The
+nominal offsets became 0.03 mV at tt, 3.77 at ss_cold, 2.20 at ss_hot, -0.92
+at ff_cold and -2.77 at ff_hot, and hd2 on the same five samples at ff_hot
+-55.15 to -44.38 dBc, nominal -50.78 (same runs, schematic). Sinks of w=4 l=8
+were tried first and left offsets of -19 to -35 mV, since the threshold also
+follows the length. What is left is random: at ff_hot the core and the
+post-amplifier each give about 3 to 3.5 mV sigma at the output (scratch runs
+with the mismatch switched off in one block at a time).
+
+Start-up slowed by the replica's wider sinks
+--------------------------------------------
+
+The w=2 l=4 sinks put more gate on the sink-gate node, and start-up reached
+188 us at ss_hot (``signoff sim ... startup --corner ss_hot``) and 202.97 us
+at ff_hot with the high resistors and capacitors (the same bench through
+signoff/crossings.toml), both on the extracted core, against 200 us. The
+node's second filter capacitor, beside which the sink gates now hang, was cut
+from 50 um to 39 um square in cells/injector.spice and layout/frontend.py.
+The filter still has to hold the sink gates still under the trim steps, which
+the trim_search and quad_search rows check at every corner. Start-up is then 147.5 us at ss_hot and 158.5 us at that crossing
+(same benches, extracted core), and the core still matches in LVS
+(``signoff extract signoff/core.toml``).
+
+The quadrature model row missed by 14.75 dB
+-------------------------------------------
+
+The first model with the array on both sides, judged over the 32 quadrature
+codes at 5 MHz, missed its row by 14.75 dB at tt, at qcode 15, where the
+transistors reach -39.7 dB (``signoff sim ... model --corner tt``, extracted
+core). The model's null lay two codes high: its quadrature part was +0.05
+off at 5 MHz, as if about 0.09 pF of net capacitance from the supply were
+missing. Composing the held blocks' own admittances at 5 MHz by hand (scratch
+decks on the model bench's netlist, in, fb and vtia held) reproduced the
+closed loop to 0.0001, so the blocks were sound and the model's fit was not.
+
+Four terms were missing. Rf couples 4 fF from vtia to fb besides the
+inverter's 38 fF into in, and the bench took the feedback capacitance at in
+alone, so the fit of Zt's pole pair put the missing (1 + G)·4 fF, 0.17 pF,
+into Ct, and the term through which k·v drives the input's admittance used
+that Ct (k·0.17 pF is 0.08 pF). The input's capacitance falls by 6 fF from 1
+to 5 MHz, k leads the inverter's input gain by 10 ps, and each quadrature
+unit on vdd adds a conductance that rises with the square of the frequency
+through its driver's on-resistance (2.2e-8 S a unit at 5 MHz).
+
+The bench now takes the current into both in and fb, fits each admittance as
+a cubic in s through its values at 1 and 5 MHz, takes Cin from the held input
+and keeps the pole pair's Ct as a check (12.925 against 12.923 pF at tt), and
+fits k's lead and the array's loss. The quadrature row is then 0.18 dB at tt,
+0.54 at ss_cold and 0.84 at ff_hot, and model_agreement 1.47, 0.16 and 0.23 dB
+(same bench at each corner). The planted fault that moves one bit-4 unit onto
+bit 3's select lines leaves model_agreement at 13.4 dB at tt (same bench on a
+patched copy).
+
+The trimmed supply gain at 5 MHz missed -20 dB at ff_hot
+---------------------------------------------------------
+
+The first corner run with both trims gave -19.12 dB at 5 MHz at ff_hot
+against the psr_band row's -20 dB, and -23.4 dB at ss_hot (corner run,
+extracted core). At 27 C the quadrature search landed within one code of its
+sweep's minimum at every process, so the miss was drift: the part ships with
+the codes found at 27 C, and at ff the quadrature null moves up by about five
+codes from 27 to 85 C (the model bench's quadrature sweep at ff_hot has its
+null near qcode 26 to 27, against 21 found at 27 C). x follows k, which rises
+from 0.479 at 0 C to 0.498 at 85 C at ff and by less than 0.004 at ss (model
+fits), and Ct·dx is about 0.16 pF, three of the array's steps; the other two
+codes of the drift were not traced further. The in-phase code drifts by one
+code at the same corner. The architecture's budget had taken 0.16 pF for the
+whole drift.
+
+A fixed offset on the quadrature code written in service was scanned on the
+extracted core (scratch decks on the model bench's netlists, codes shipped by
+that run, supply gain at 0.3, 1, 3 and 5 MHz at each corner). Worst over the
+five corners: -18.8 dB with the code as found (ff_hot), -20.5 dB with one code
+more (ff_hot), -22.5 dB with two (ff_hot; -24.0 at tt, -23.2 at ss_cold) and
+-18.7 dB with three (ss_cold). The tester therefore writes the quadrature code
+found plus two, capped at 31, which centres the code shipped from 27 C on the
+drift over 0 to 85 C; the search and its row (quad_search) still judge the code
+found. The price is the typical figure: at tt the worst of the four
+frequencies is about -24 dB instead of -39.7 dB, so the stretch row
+psr_band_stretch (-26 dB) is missed at every corner. Holding the stretch row
+would need an inverter whose k drifts less with temperature at ff, which was
+not attempted.
 
 Thin hold slack of the trim engine
 ----------------------------------

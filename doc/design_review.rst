@@ -5,15 +5,18 @@ The plan was reviewed before design work by reviewers who had only the
 specification, the locked limits and the plan. Each finding came with a
 failing case worked by hand. The first table keeps the case, its severity,
 the fix now in the design, and the test or run that covers it, with what that
-run showed. Unless a line says otherwise, the result comes from
-``signoff run signoff/hawkecho.toml`` on the schematic netlists at the five
-corners and the five mismatch samples (doc/results.md).
+run showed. Unless a line says otherwise, the results in the first two
+tables come from ``signoff run signoff/hawkecho.toml`` as it stood then, on
+the schematic netlists of every block at the five corners and the five
+mismatch samples, before the core was drawn. Those runs are not in
+doc/results.md, which holds only the latest run, on the core's extraction.
 
 Case 10 came from a second reading of the plan and the specification. The
 second table holds the review of the changes that the first cut made to the
 plan, made the same way by a reviewer with no part in the design, who worked
 each case with scratch simulations. The third table holds the review of the
-layout plan, whose results come from the drawn core.
+layout plan, whose results come from the drawn core. The fourth holds the
+review of the landed channel that led to the quadrature trim.
 
 Review of the plan
 ------------------
@@ -254,3 +257,80 @@ quotes.
      - The core's own row is at least 74 dBOhm.
      - signoff/core.toml on the extraction: 79.75 dBOhm at tt, 80.61 at
        ss_cold and 78.69 at ff_hot, met at all three.
+
+Review of the landed channel
+----------------------------
+
+The channel as landed, with every row met on the extracted core, was reviewed
+against the specification's echo band. Cases Q1 to Q4, Q6 and Q7 bear on the
+channel; Q5 bears on the macro, which is not drawn yet. Unless a line says
+otherwise, the results come from ``signoff run signoff/hawkecho.toml`` with
+the quadrature trim in, on the core's extraction (@@RUN@@, doc/results.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - Q1
+     - Supply rejection was judged at 1 MHz alone and the trim nulled only
+       the in-phase term: trimmed, the outer corners gave about -17 dB at
+       3 MHz and -13 dB at 5 MHz (schematic), and below about 70 kHz the
+       sink-gate and reference filters let the ripple through.
+     - high
+     - A quadrature trim: Cq is a fixed Cq0 and a 5-bit array of 53 fF MIM
+       units with a half unit, found by the same detector and engine on
+       one-clock supply ramps. The chain bench prints the trimmed supply gain
+       at 0.3, 1, 3 and 5 MHz; project rows psr_band (-20 dB) and
+       quad_search. The datasheet plots the trimmed supply gain from 10 kHz
+       to 10 MHz and states the band where -20 dB holds.
+     - @@Q1@@
+   * - Q2
+     - hd2 followed the untrimmed output offset with no mismatch samples, and
+       the offset spread over process from the replica's w=1 sinks, which
+       were corrected at tt alone.
+     - medium-high
+     - The replica's sinks are w=2 l=4, whose threshold follows the main
+       sinks' over process, with 3.3% shorter degeneration; project row
+       hd2_mismatch with five samples at ff_hot (doc/design_notes.rst).
+     - hd2_mismatch: @@Q2@@
+   * - Q3
+     - model_agreement could hardly fail: the model was fitted from the
+       sweep it was judged on, and the planted model fault was caught by the
+       transimpedance row without running the model.
+     - medium-high
+     - The model bench fits every parameter from held block runs at 1 and
+       5 MHz (in, fb and vtia held), none of them the judged sweeps, and
+       judges the 32 in-phase codes at 1 MHz and the 32 quadrature codes at
+       5 MHz (project row model_quadrature, 3 dB). The planted fault moves
+       one bit-4 unit onto bit 3's select lines in the schematic and the
+       layout.
+     - @@Q3@@
+   * - Q4
+     - A search without a half unit truncates by up to a step, and the
+       quadrature null drifts with temperature, so the plan's array gave
+       -19.7 dB at ff_hot and 5 MHz.
+     - high
+     - A half unit at vss during the search and at vdd in service; 31 units
+       of 53 fF. The drift proved larger than budgeted (about five codes from
+       27 to 85 C at ff), so the tester writes the quadrature code found plus
+       two (doc/design_notes.rst).
+     - @@Q4@@
+   * - Q6
+     - A model with Cq = Cq0 + qcode·dCq alone has the wrong slope or a
+       total capacitance that swings with qcode.
+     - medium
+     - Cq = Cq0 + qcode·dC and Cin = Cin0 + (31 - qcode)·dC in
+       model/hawkecho.va.
+     - @@Q6@@
+   * - Q7
+     - The CPU line was stale: the search transient runs about 43 us and the
+       outer corners search twice.
+     - medium
+     - The search at the corner's own temperature runs the in-phase phase
+       alone, and the quadrature sweep shares one operating point.
+     - @@Q7@@

@@ -1,6 +1,7 @@
 import importlib.util
 import math
 import os
+import subprocess
 import time
 
 import numpy as np
@@ -49,7 +50,7 @@ def sweep_log(chain, best, found=None, shipped=None, qbest=16, qfound=None, band
     for qcode in range(32):
         lines.append(f"@qlines {qcode} {code_line(qcode)}")
         lines.append(f"@qsweep {qcode} 0.004 {0.02 * (qcode - qbest) - 0.005}")
-    lines.append(f"@trimlines {code_line(applied)} {code_line(qfound)}")
+    lines.append(f"@trimlines {code_line(applied)} {code_line(min(31, qfound + 2))}")
     for frequency, (real, imag) in band.items():
         lines.append(f"@band {frequency:g} {real} {imag}")
     return "\n".join(lines) + "\n"
@@ -76,6 +77,7 @@ def test_known_figures(chain, tmp_path):
     assert result["qcode_best"] == 9
     assert result["qcode_found"] == 10
     assert result["qcode_error"] == 1
+    assert result["qcode_shipped"] == 12
     assert result["psr_trim_db"] == pytest.approx(20 * math.log10(0.05))
     assert result["psr_trim_quadrature"] == pytest.approx(-0.04)
     assert result["psr_0p3mhz_db"] == pytest.approx(20 * math.log10(abs(complex(0.02, 0.001))))
@@ -119,14 +121,43 @@ def test_shipped_codes_used_for_the_trimmed_run(chain, tmp_path):
     assert result["code_shipped"] == 17
     assert result["code_drift"] == 2
     assert result["qcode_found"] == 21
+    assert result["qcode_shipped"] == 23
 
 
 def test_trimmed_run_with_other_codes_fails(chain, tmp_path):
     write_runs(tmp_path)
     log = sweep_log(chain, best=16, qbest=20)
-    log = log.replace(f"@trimlines {code_line(16)} {code_line(20)}", f"@trimlines {code_line(16)} {code_line(21)}")
+    log = log.replace(f"@trimlines {code_line(16)} {code_line(22)}", f"@trimlines {code_line(16)} {code_line(20)}")
     with pytest.raises(chain.BenchError):
         figures(chain, tmp_path, log)
+
+
+def test_service_qcode_adds_the_centring_and_stops_at_31(chain):
+    assert chain.service_qcode(0) == 2
+    assert chain.service_qcode(15) == 17
+    assert chain.service_qcode(29) == 31
+    assert chain.service_qcode(30) == 31
+    assert chain.service_qcode(31) == 31
+    for garbage in (-1, 32, 15.5, "15", None, True):
+        with pytest.raises(chain.BenchError):
+            chain.service_qcode(garbage)
+
+
+def test_service_qcode_in_the_session(chain, tmp_path):
+    # the session's own arithmetic against service_qcode, on codes that set and clear every bit
+    lines = ["service code levels", "v1 a 0 1", "r1 a 0 1", ".control", "op"]
+    for found in (0, 5, 14, 15, 22, 29, 30, 31):
+        lines += [f"let corner_qcode = {found}"] + chain.service_qcode_lines("corner", VDD)
+        lines.append(f'echo "@service {found} ' + " ".join(f"$corner_qlevel{bit}" for bit in (4, 3, 2, 1, 0)) + '"')
+    lines += [".endc", ".end"]
+    deck = tmp_path / "service.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    rows = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("@service")]
+    assert len(rows) == 8, result.stdout + result.stderr
+    for row in rows:
+        found, levels = int(row[0]), [float(level) for level in row[1:]]
+        assert levels == pytest.approx([VDD * ((chain.service_qcode(found) >> bit) & 1) for bit in (4, 3, 2, 1, 0)])
 
 
 def test_missing_sweep_point_fails(chain, tmp_path):

@@ -43,7 +43,7 @@ def test_missing_log_fails(tmp_path):
 
 
 def test_trim_table_puts_corners_first(tmp_path):
-    values = [16, 15, 15, 20, 21, -40, -33, -38.5, -30, -27, -27]
+    values = [16, 15, 15, 20, 21, 23, -40, -33, -38.5, -30, -27, -27]
     text = "".join(f"{name} = {value}\n" for name, value in zip(datasheet.TRIM_FIGURES, values))
     for run in ["tt_sample_1", "ff_hot", "tt"]:
         (tmp_path / run).mkdir()
@@ -51,9 +51,9 @@ def test_trim_table_puts_corners_first(tmp_path):
     rows = [line for line in datasheet.trim_table(str(tmp_path)) if line.startswith("| ") and "Run" not in line]
     assert [row.split("|")[1].strip() for row in rows] == ["tt", "ff_hot", "tt_sample_1"]
     cells = [cell.strip() for cell in rows[0].split("|")[1:-1]]
-    assert cells[4:6] == ["20", "21"]
-    assert cells[8] == "-38.5"
-    assert cells[11] == "-27.0"
+    assert cells[4:7] == ["20", "21", "23"]
+    assert cells[9] == "-38.5"
+    assert cells[12] == "-27.0"
 
 
 def write_gain(folder, gain):

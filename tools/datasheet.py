@@ -55,6 +55,7 @@ TRIM_FIGURES = [
     "code_shipped",
     "qcode_best",
     "qcode_found",
+    "qcode_shipped",
     "psr_mid_db",
     "psr_0p3mhz_db",
     "psr_1mhz_db",
@@ -99,17 +100,18 @@ def trim_table(chain_dir):
         "",
         "Trim, from the chain bench's command.log of the same run. The in-phase sweep's minimum and the code found are at the corner's "
         "temperature; the quadrature sweep (5 MHz) and the quadrature search are at 27 C, where the part is trimmed. The part ships with "
-        "both codes found at 27 C, and the supply gain after trim is taken with them at the corner.",
+        "the in-phase code found at 27 C and the quadrature code found there plus two (capped at 31), and the supply gain after trim "
+        "is taken with them at the corner.",
         "",
-        "| Run | In-phase sweep minimum | Code found | Code shipped | Quadrature sweep minimum | Quadrature code shipped "
-        "| At code 16, 1 MHz (dB) | After trim, 0.3 MHz | 1 MHz | 3 MHz | 5 MHz | Worst (dB) |",
-        "|---" * 12 + "|",
+        "| Run | In-phase sweep minimum | Code found | Code shipped | Quadrature sweep minimum | Quadrature code found "
+        "| Quadrature code shipped | At code 16, 1 MHz (dB) | After trim, 0.3 MHz | 1 MHz | 3 MHz | 5 MHz | Worst (dB) |",
+        "|---" * 13 + "|",
     ]
     for run in chain_runs(chain_dir):
         found = figures(os.path.join(chain_dir, run, "command.log"), TRIM_FIGURES)
         lines.append(
             f"| {run} | {found['code_best']:.0f} | {found['code_found']:.0f} | {found['code_shipped']:.0f} | "
-            f"{found['qcode_best']:.0f} | {found['qcode_found']:.0f} | {found['psr_mid_db']:.1f} | "
+            f"{found['qcode_best']:.0f} | {found['qcode_found']:.0f} | {found['qcode_shipped']:.0f} | {found['psr_mid_db']:.1f} | "
             f"{found['psr_0p3mhz_db']:.1f} | {found['psr_1mhz_db']:.1f} | {found['psr_3mhz_db']:.1f} | "
             f"{found['psr_5mhz_db']:.1f} | {found['psr_band_db']:.1f} |"
         )

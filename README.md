@@ -2,26 +2,27 @@
 
 hawkecho is the receive channel of one element of a wearable ultrasound patch, built as a SKY130 hard macro. A CMOS inverter with a res_high_po feedback resistor turns the transducer current into a voltage, and a resistively loaded differential pair drives the ADC against a low-pass filtered reference from a quarter-scale replica. The channel sits beside switching logic and a regulator, so its main figure is supply rejection after trim.
 
-A plain inverter passes supply ripple to its output by k = gmp/(gmn + gmp). hawkecho cancels it with a binary-weighted transconductance from the supply into the TIA input: degenerated pfet_01v8 units with their gates on a quiet voltage (vq), each steered to the input or to a dump node, with matched nfet_01v8 sinks returning the DC. The in-phase ripple vanishes near gi = k/Rf, and a MIM capacitor Cq from the supply to the input cancels the quadrature current that the transducer draws. The code is found at production test by an AC-coupled StrongARM detector and a successive-approximation trim engine in SystemVerilog.
+A plain inverter passes supply ripple to its output by k = gmp/(gmn + gmp). hawkecho cancels it with a binary-weighted transconductance from the supply into the TIA input: degenerated pfet_01v8 units with their gates on a quiet voltage (vq), each steered to the input or to a dump node, with matched nfet_01v8 sinks returning the DC. The in-phase ripple vanishes near gi = k/Rf, and a trimmed MIM capacitance Cq from the supply to the input cancels the quadrature current that the transducer and the input draw: a fixed Cq0 and a 5-bit binary array of MIM units whose bottom plates are driven to vdd or vss, so that the capacitance on the input does not move with the code. Both codes are found at production test by an AC-coupled StrongARM detector and a successive-approximation trim engine in SystemVerilog, the in-phase code on supply steps and the quadrature code on the ramps between them.
 
 ## Block diagram
 
 ```
  vdd ─┬──────────┬───────────────────┬──────────────────────────────┐
-      │ Cq       │ injector (code)   │ replica 1/4 + injector/4      │ bias ◄── ibias
+      │ Cq0+array│ injector (code)   │ replica 1/4 + injector/4      │ bias ◄── ibias
       │          ▼                   ▼                               │   │
  in ──┴────●──► inverter ──● vtia   inverter ── RC ──● vref          │   ▼ tail
    5 pF    │       └── Rf ─┘  │                      │               └──► post-amplifier ──► outp, outn
  (bench)                      └──────────────────────┴──────────────────►   (gain 2)            │
                                                                                                ▼ 0.8 pF
- clk, rst_n, trim ──► trim engine ── code ──► mux2 ◄── code_in                     StrongARM detector
-                           ▲                   └── code[4:0] ──► both injectors            │
+ clk, rst_n, trim ──► trim engine ── code, qcode ──► mux2 ◄── code_in, qcode_in     StrongARM detector
+                           ▲                          └─► injectors, array                  │
                            └──────────────── dec ◄──────────────────────────────────────────┘
 ```
 
 | Block | Cell | File |
 |---|---|---|
-| TIA: inverter of 8 nfet_01v8_lvt and 12 pfet_01v8 fingers, Rf, Cq | hawkecho_tia | cells/tia.spice |
+| TIA: inverter of 8 nfet_01v8_lvt and 12 pfet_01v8 fingers, Rf, the fixed Cq0 | hawkecho_tia | cells/tia.spice |
+| Quadrature array: 31 MIM units in binary groups and a half unit, each with its plate driver | hawkecho_quadrature | cells/quadrature.spice |
 | Injector: two 13-finger fixed parts, 5 binary bits, half-LSB unit, sinks, steering, code buffers, sink bias, dump holder | hawkecho_injector | cells/injector.spice |
 | Replica: quarter-scale inverter, 4·Rf, injector at a quarter of the current, 28 kHz low-pass | hawkecho_replica | cells/replica.spice |
 | Core, drawn by layout/core.py | hawkecho_core | cells/core.spice |

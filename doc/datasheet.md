@@ -1,8 +1,8 @@
 # hawkecho datasheet
 
-hawkecho is one receive channel of a wearable ultrasound patch on SKY130. A shunt-feedback inverter TIA converts the transducer current to a voltage, and a resistively loaded pfet pair drives the ADC with a gain of 2 against a reference from a quarter-scale replica. Supply ripple is cancelled by a 5-bit binary array of degenerated current units from the supply into the TIA input, whose code is found once at production test by an AC-coupled StrongARM detector and a successive-approximation trim engine. The channel draws 0.81 mA from 1.8 V and needs no clock outside trim.
+hawkecho is one receive channel of a wearable ultrasound patch on SKY130. A shunt-feedback inverter TIA converts the transducer current to a voltage, and a resistively loaded pfet pair drives the ADC with a gain of 2 against a reference from a quarter-scale replica. Supply ripple is cancelled by two trimmed paths from the supply into the TIA input: a 5-bit binary array of degenerated current units for the in-phase part, and a fixed MIM capacitor Cq0 with a 5-bit binary array of MIM units whose bottom plates are driven to vdd or vss for the quadrature part. Both codes are found once at production test by an AC-coupled StrongARM detector and a successive-approximation trim engine, the in-phase code on supply steps and the quadrature code on the ramps between them. The channel draws 0.81 mA from 1.8 V and needs no clock outside trim.
 
-The drawn macro is the core (TIA, injector array and replica), 1149.5 × 200.3 um, 230,190 um² as signoff reports it. The post-amplifier, bias and detector are delivered as SPICE subcircuits on the kit's devices, and the trim engine as synthesisable SystemVerilog with its OpenROAD configuration.
+The drawn macro is the core (TIA, both arrays and the replica), 240,600 um² as signoff reports it (`signoff run signoff/core.toml`). The post-amplifier, bias and detector are delivered as SPICE subcircuits on the kit's devices, and the trim engine as synthesisable SystemVerilog with its OpenROAD configuration.
 
 ## Pins
 
@@ -16,38 +16,47 @@ The drawn macro is the core (TIA, injector array and replica), 1149.5 × 200.3 u
 | clk | digital input | 16 MHz during trim |
 | rst_n | digital input | asynchronous reset of the trim engine, active low |
 | trim | digital input | high starts a search; low returns the array to code_in and parks the detector |
-| code_in[4:0] | digital input | injector code in normal operation |
-| code_out[4:0] | digital output | code found by the last search |
+| code_in[4:0] | digital input | in-phase (injector) code in normal operation |
+| qcode_in[4:0] | digital input | quadrature (array) code in normal operation |
+| code_out[4:0] | digital output | in-phase code found by the last search |
+| qcode_out[4:0] | digital output | quadrature code found by the last search |
 | done | digital output | high from the end of a search until trim falls |
 
-The drawn core brings out vdd, vss, in, fb, rin, rfb, vq, c4 to c0, trim, vtia and vref. The top joins fb to in and rfb to rin (they are separate pins so that a testbench can break both loops), and drives c4 to c0 from the kit's mux2 cells that select code_in or the engine's code.
+The drawn core brings out vdd, vss, in, fb, rin, rfb, vq, c4 to c0, q4 to q0, trim, vtia and vref. The top joins fb to in and rfb to rin (they are separate pins so that a testbench can break both loops), and drives c4 to c0 and q4 to q0 from the kit's mux2 cells that select code_in and qcode_in or the engine's codes.
 
 ## Normal operation
 
-With trim low, the array takes code_in, the detector's coupling capacitors are held in reset and its clock low, so the analog path never depends on the engine. The channel then needs only vdd, ibias and vq. It settles from power-up in at most 175 us (ss_hot), and its output common mode lies between 0.15 and 0.22 V over the corners.
+With trim low, the arrays take code_in and qcode_in, the quadrature array's half unit sits at vdd, the detector's coupling capacitors are held in reset and its clock low, so the analog path never depends on the engine. The channel then needs only vdd, ibias and vq. It settles from power-up in at most 147.5 us (ss_hot; start-up bench of the corner run, extracted core), and its output common mode lies between 0.16 V (ff_cold) and 0.21 V (ss_hot), 0.18 V at tt (operating point of the model bench in the same run, extracted core).
 
 ## Trim procedure
 
-The code is found once for each part at 27 C and stored by the tester. The search runs on the part's own detector and engine.
+Both codes are found once for each part at 27 C and stored by the tester. The search runs on the part's own detector and engine: first the in-phase code, on the flat parts of the supply steps, then the quadrature code, on the ramps between them.
 
-1. Power the part at 1.8 V with rst_n low, ibias and vq applied, trim low and code_in at 16. Wait 200 us for start-up.
+1. Power the part at 1.8 V with rst_n low, ibias and vq applied, trim low, and code_in and qcode_in at 16. Wait 200 us for start-up.
 2. Release rst_n. Hold in quiet (the transducer connected, no drive).
-3. Start the 16 MHz clock and step vdd between 1.72 and 1.88 V at 1 MHz in step with it, 16 clocks a period, with edges of about 10 ns from a source of 1 Ohm or less. The supply rises at clock 0 and falls at clock 8.
-4. Raise trim. The engine samples it at clock 8 of period 0, with the supply low, and tests bits 4 to 0 with four decisions each in periods 1 to 20.
-5. Wait for done, which rises at clock 9 of period 20, 20.1 us after trim was sampled. Read code_out[4:0].
-6. Lower trim and write the code to code_in, where the part keeps it in service. Stop the supply steps.
+3. Start the 16 MHz clock and drive vdd between 1.72 and 1.88 V at 1 MHz in step with it, 16 clocks a period: a rise of one clock (62.5 ns, 2.56 V/us) centred on clock 0 and a fall of one clock centred on clock 8, from a source of 1 Ohm or less.
+4. Raise trim. The engine samples it at clock 8 of period 0 and tests in-phase bits 4 to 0 in periods 1 to 20, then quadrature bits 4 to 0 in periods 21 to 40, four decisions a bit. During the search the quadrature array's half unit sits at vss.
+5. Wait for done, which rises at clock 2 of period 41, 40.6 us after trim was sampled. Read code_out[4:0] and qcode_out[4:0].
+6. Lower trim. Write code_out to code_in, and qcode_out plus two, capped at 31, to qcode_in, where the part keeps them in service. Stop the supply steps.
 
-| Clock of the period | Supply | Engine |
-|---|---|---|
-| 0 | rises to 1.88 V | |
-| 7 | high | cmp_clk rises and the detector decides |
-| 8 | falls to 1.72 V | cmp_clk falls and the decision is counted |
-| 9 | low | after the fourth decision of a bit, the bit is kept or cleared and the next one is set |
-| 12 to 14 | low | cmp_rst resets the coupling capacitors |
+The two added quadrature codes centre the part on the drift of its quadrature null with temperature, which moves up by about five codes from 27 to 85 C at ff and about one at ss (doc/design_notes.rst, "The trimmed supply gain at 5 MHz missed -20 dB at ff_hot").
 
-The detector decides late in the high half, when the quadrature part has decayed and only the in-phase residual is left. A bit is kept when at least three of its four decisions say that the output rose with the supply, which means the injected current is too small, and a 2 to 2 tie clears it. The half-LSB unit is dumped during the search, so the search ends on the code nearest the null rather than the one below it.
+| Clock of the period | Supply | In-phase phase (periods 1 to 20) | Quadrature phase (periods 21 to 40) |
+|---|---|---|---|
+| 0 | rise, 1.72 to 1.88 V over one clock centred here | | cmp_clk rises and the detector decides, at the middle of the rise (from period 22 on) |
+| 1 | high | | the decision is counted |
+| 2 | high | | after the fourth decision of a bit, the bit is kept or cleared and the next one is set |
+| 5 to 7 | high | | cmp_rst resets the coupling capacitors |
+| 7 | high | cmp_clk rises and the detector decides, 6.5 clocks after the rise | |
+| 8 | fall, 1.88 to 1.72 V over one clock centred here | cmp_clk falls and the decision is counted | cmp_rst falls at the middle of the fall: the sample |
+| 9 | low | after the fourth decision of a bit, the bit is kept or cleared and the next one is set | |
+| 12 to 14 | low | cmp_rst resets the coupling capacitors; the sample is taken as it falls, at clock 15 | |
 
-Tester time is about 0.22 ms a part: 200 us of start-up, 20.1 us of search and the reading and writing of five bits.
+In the in-phase phase the detector samples on the flat low part and decides on the flat high part, 6.5 clocks after the rise, where the quadrature part has decayed and only the in-phase residual is left. A bit is kept when at least three of its four decisions say that the output rose with the supply, which means that the injected current is too small, and a 2 to 2 tie clears it. The injector's half-LSB unit is dumped during the search, so the search ends on the code nearest the null rather than the one below it.
+
+In the quadrature phase the supply is 1.80 V at the middle of both ramps, so the in-phase part is the same at the sample (middle of the fall) and the decision (middle of the rise), and their difference is the capacitive current alone, the ramp's slope times the net capacitance from vdd to the input. A bit is kept when at least three of four decisions say that the output stood higher at the rise than at the fall, which means that the net capacitance from vdd is too small. The quadrature array's half unit at vss during the search makes the search round in the same way.
+
+Tester time is about 0.24 ms a part: 200 us of start-up, 40.6 us of search and the reading and writing of ten bits.
 
 ![one period of the search](plots/trim_period.png)
 
