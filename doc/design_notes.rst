@@ -383,8 +383,9 @@ against the psr_band row's -20 dB, and -23.4 dB at ss_hot (corner run,
 extracted core). At 27 C the quadrature search landed within one code of its
 sweep's minimum at every process, so the miss was drift: the part ships with
 the codes found at 27 C, and at ff the quadrature null moves up by about five
-codes from 27 to 85 C (the model bench's quadrature sweep at ff_hot has its
-null near qcode 26 to 27, against 21 found at 27 C). x follows k, which rises
+codes from 27 to 85 C: the model's drift record (doc/drift.md, ``make
+drift``, extracted core) puts the null at ff at qcode 21, 22, 24 and 26 at 0,
+27, 55 and 85 C, at tt at 15, 15, 16 and 18, and at ss at 10 to 11. x follows k, which rises
 from 0.479 at 0 C to 0.498 at 85 C at ff and by less than 0.004 at ss (model
 fits), and Ct·dx is about 0.16 pF, three of the array's steps; the other two
 codes of the drift were not traced further. The in-phase code drifts by one

@@ -548,7 +548,7 @@ def test_drift_page_marks_failures(drift):
         "failures": {},
     }
     bad = {"corner": corner, "shipped": None, "gain": {}, "best": {}, "agreement": {}, "failures": {27: "no run"}}
-    page = drift.markdown([good, bad], "python3 tools/drift.py doc/drift.md")
+    page = drift.markdown([good, bad], "python3 tools/drift.py doc/drift.md", False, 2)
     assert "| tt | 1.8 | 16, 13 | -40.0 (15, 13) | -37.3 (16, 13) | -34.5 (16, 12) | -31.5 (17, 12) |" in page
     assert "| tt | 1.8 | 16, 13 | -30.0 (15, 13) |" in page
     assert "| tt | 1.8 | 0.21, 1.00 | 0.21, 1.00 |" in page

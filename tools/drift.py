@@ -167,7 +167,9 @@ def drift_rows(config, out, bench, names, processes, schematic=False):
             except (bench.BenchError, DriftError, OSError) as error:
                 failures[temperature] = str(error)
         if SHIP_TEMPERATURE in best:
-            row["shipped"] = best[SHIP_TEMPERATURE]
+            # the tester writes the quadrature code found plus the chain bench's centring
+            code, qcode = best[SHIP_TEMPERATURE]
+            row["shipped"] = (code, bench.chain.service_qcode(qcode))
             row["best"] = best
             for temperature in best:
                 run_dir = os.path.join(ROOT, out, corner["name"], f"model_{temperature}")
@@ -196,7 +198,7 @@ def agreement_cell(row, temperature):
     return "failed"
 
 
-def markdown(rows, command, schematic=False):
+def markdown(rows, command, schematic, centring):
     heading = " | ".join(f"{temperature} C" for temperature in TEMPERATURES)
     rule = "|---|---|" + "---|" * len(TEMPERATURES)
     lines = [
@@ -206,7 +208,8 @@ def markdown(rows, command, schematic=False):
         "At each process corner and temperature the model bench fits model/hawkecho.va from its block runs,",
         "and the compiled model is evaluated with trim low. The part ships with the in-phase code that nulls",
         f"the model's supply gain at 1 MHz and {SHIP_TEMPERATURE} C, and with the quadrature code that nulls it at 5 MHz",
-        "at that in-phase code. Both codes are kept at every temperature. The block runs and the transistor",
+        f"at that in-phase code plus the tester's centring of {centring} codes (capped at 31). Both codes are kept at every",
+        "temperature. The block runs and the transistor",
         f"sweeps simulated the core's {'schematic' if schematic else 'extraction'}.",
     ]
     for frequency in FREQUENCIES:
@@ -270,7 +273,7 @@ def main():
 
     command = "python3 tools/drift.py " + " ".join(sys.argv[1:])
     with open(output, "w") as handle:
-        handle.write(markdown(rows, command, arguments.schematic))
+        handle.write(markdown(rows, command, arguments.schematic, bench.chain.QUADRATURE_CENTRING))
     failed = any(row["failures"] or row["shipped"] is None for row in rows)
     return 1 if failed else 0
 
