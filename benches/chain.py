@@ -44,6 +44,12 @@ SUPPLY_HIGH = 1.88
 SUPPLY_RAMP = CLOCK
 LOGIC_HIGH = 1.8
 
+# Largest time step of the search, a quarter clock. The supply's ramps, the engine's clock and
+# its outputs to the detector set breakpoints of their own, where the step starts small again;
+# between them the channel settles on its own time constants. With 5 ns the cap held most
+# steps, and the decisions fell at the same times to 0.02 ns with either.
+SEARCH_MAX_STEP = CLOCK / 4
+
 # The tester writes the quadrature code found plus two, capped at 31. The quadrature null moves
 # up with temperature, since x follows k and k rises with it, most at ff (about five codes from
 # 27 to 85 C, one at ss), so two codes centre the code shipped from 27 C on that drift.
@@ -102,6 +108,14 @@ def supply_steps(vdd, last_edge):
     return points
 
 
+def clock_phase():
+    """d_osc's phase at time 0, in degrees, for a clock that rises at CLOCK_DELAY and every CLOCK after.
+
+    d_osc rises where its phase passes 1 - duty_cycle = 0.5 of a cycle.
+    """
+    return 360.0 * ((0.5 - CLOCK_DELAY / CLOCK) % 1.0)
+
+
 def trim_rise():
     time = edge_time(START_EDGE) - CLOCK / 2
     return [(0.0, 0.0), (time, 0.0), (time + 1e-9, LOGIC_HIGH)]
@@ -145,7 +159,7 @@ def search_block(label, vdd, temp, quadrature):
         f"option temp={temp:g}",
         f"alter @vstep[pwl] = {pwl_vector(supply_steps(vdd, last_edge))}",
         f"alter @vtrim[pwl] = {pwl_vector(trim_rise())}",
-        f"tran 0.5n {stop:.6g} 0 5n",
+        f"tran 0.5n {stop:.6g} 0 {SEARCH_MAX_STEP:.6g}",
     ]
     for bit in (4, 3, 2, 1, 0):
         lines.append(f"meas tran {label}_bit{bit} find v(eng{bit}) at={read:.6g}")
@@ -363,15 +377,19 @@ def deck(header, netlist, cells_file, control_lines):
         "vtrim trimq 0 dc 0 pwl(0 0 1 0)",
         "rtrim trimq trim 100",
         "",
-        "* tester clock and reset",
-        f"vclk clkq 0 pulse(0 {LOGIC_HIGH:g} {CLOCK_DELAY:.6g} 1n 1n {CLOCK / 2 - 1e-9:.6g} {CLOCK:.6g})",
-        "rclk clkq clk 50",
-        "cclk clk 0 20f",
+        "* tester clock, straight into the engine: the top takes clk into the engine alone, so an",
+        "* analog clock with 1 ns edges only cut the time step at every edge (two and a half times the steps)",
+        "vclkset clkset 0 dc 0",
+        "aclk clkset lclk tester_clock",
+        f".model tester_clock d_osc(cntl_array=[-1 1] freq_array=[{1 / CLOCK:.6g} {1 / CLOCK:.6g}] duty_cycle=0.5"
+        f" init_phase={clock_phase():.6g} rise_delay=1e-12 fall_delay=1e-12)",
+        "",
+        "* tester reset",
         f"vrstn rstq 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 1e-9:.6g} {LOGIC_HIGH:g})",
         "rrstn rstq rst_n 100",
         "",
         "* trim engine",
-        "alogic_in [clk rst_n trim dec] [lclk lrst ltrim ldec] to_logic",
+        "alogic_in [rst_n trim dec] [lrst ltrim ldec] to_logic",
         ".model to_logic adc_bridge(in_low=0.9 in_high=0.9)",
         "aengine [lclk lrst ltrim ldec] [lcode4 lcode3 lcode2 lcode1 lcode0 lqcode4 lqcode3 lqcode2 lqcode1 lqcode0"
         " lcmp_clk lcmp_rst ldone] engine",
