@@ -5,13 +5,20 @@ VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid logic layout model chain drift plots test pytest signoff clean
+.PHONY: all requirements gmid logic layout model chain drift plots test pytest signoff clean
 
-all: gmid logic layout model
+all: requirements gmid logic layout model
+
+# the Python packages that the tools and benches import, once for each change of requirements.txt
+requirements: build/.requirements
+
+build/.requirements: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
 
 gmid: build/gmid/.done
 
-build/gmid/.done: tools/gmid.py
+build/gmid/.done: tools/gmid.py build/.requirements
 	$(PYTHON) tools/gmid.py build/gmid
 	touch $@
 
@@ -24,7 +31,7 @@ build/logic/hawkecho_logic.so: rtl/hawkecho_logic.v rtl/trim_engine.sv
 
 layout: build/gds/hawkecho_core.gds
 
-build/gds/hawkecho_core.gds: $(wildcard layout/*.py)
+build/gds/hawkecho_core.gds: $(wildcard layout/*.py) build/.requirements
 	mkdir -p build/gds
 	$(PYTHON) layout/core.py $@
 

@@ -414,3 +414,28 @@ slack at the fast corner (ff_n40C_1v95 with the 5% derate, path trial[0] to
 trial[0]). The margin was raised to 0.2 ns, which gives 0.199 ns
 (``signoff sim signoff/hawkecho.toml flow --corner tt``). Setup slack at the
 slow corner (ss_100C_1v60) is 45.6 ns of the 62.5 ns period.
+
+The chain bench ran out of time at ff
+-------------------------------------
+
+With the quadrature search in, the corner run (``signoff run
+signoff/hawkecho.toml`` on c8b2804) stopped the chain bench at ff_cold and
+ff_hot after its 20 minutes, and the ss corners took 18 minutes of them: an
+outer corner runs the 43 us search at 27 C and the 22 us in-phase search at its
+own temperature, one after the other. The search at tt had 36,555 time steps
+over its 43 us, most of them at the clock's edges: the bench drove the engine's
+clock as an analog pulse with 1 ns edges through 50 Ohm into 20 fF, which cut
+the step to a few ps at every edge although nothing but the engine reads that
+node, and the 5 ns cap on the step held most of the rest. The engine's clock
+now enters d_cosim as a digital source (d_osc, rising at the same clock edges),
+and the search's step is capped at a quarter clock. In the first 6 us of the
+search at tt (scratch, the bench's deck cut short) the steps fell from 5,059 to
+1,535, and the detector's clock, reset and decision edges moved by at most
+0.02 ns between the 5 ns and the quarter-clock cap. The engine's edges now lie
+on the clock edges that the supply's ramps are centred on, where the analog
+clock's threshold crossing had put them 1.7 ns late. ``signoff sim
+signoff/hawkecho.toml chain --corner tt`` then gave the same codes and band
+figures at tt and at the five samples as the corner run, echo-to-ripple ratios
+within 0.01 dB of it. The search at tt then took 11,500 steps, and the bench
+at tt 8.5 minutes with the five samples beside it (15 minutes in the corner
+run before).

@@ -265,7 +265,8 @@ The channel as landed, with every row met on the extracted core, was reviewed
 against the specification's echo band. Cases Q1 to Q4, Q6 and Q7 bear on the
 channel; Q5 bears on the macro, which is not drawn yet. Unless a line says
 otherwise, the results come from ``signoff run signoff/hawkecho.toml`` with
-the quadrature trim in, on the core's extraction (@@RUN@@, doc/results.md).
+the quadrature trim in, on the core's extraction, on the tree committed as
+8f63d93 (doc/results.md).
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +289,12 @@ the quadrature trim in, on the core's extraction (@@RUN@@, doc/results.md).
        at 0.3, 1, 3 and 5 MHz; project rows psr_band (-20 dB) and
        quad_search. The datasheet plots the trimmed supply gain from 10 kHz
        to 10 MHz and states the band where -20 dB holds.
-     - @@Q1@@
+     - psr_band met: -23.97 dB at tt, -23.16 at ss_cold, -25.88 at
+       ss_hot, -25.64 at ff_cold and -23.02 at ff_hot, -24.08 to -27.60 over
+       the five samples at tt. The trimmed gain stays at or below -20 dB from
+       85 kHz to 7.0 MHz at every corner and sample (doc/datasheet.md). The
+       stretch row psr_band_stretch (-26 dB) is missed at every corner and at
+       four samples of five.
    * - Q2
      - hd2 followed the untrimmed output offset with no mismatch samples, and
        the offset spread over process from the replica's w=1 sinks, which
@@ -297,7 +303,9 @@ the quadrature trim in, on the core's extraction (@@RUN@@, doc/results.md).
      - The replica's sinks are w=2 l=4, whose threshold follows the main
        sinks' over process, with 3.3% shorter degeneration; project row
        hd2_mismatch with five samples at ff_hot (doc/design_notes.rst).
-     - hd2_mismatch: @@Q2@@
+     - hd2_mismatch: -46.54 to -55.23 dBc over the five samples at
+       ff_hot, met (-40 dBc). Output offset at tt, three sigma over five
+       samples: -19.0 to +18.8 mV.
    * - Q3
      - model_agreement could hardly fail: the model was fitted from the
        sweep it was judged on, and the planted model fault was caught by the
@@ -309,7 +317,10 @@ the quadrature trim in, on the core's extraction (@@RUN@@, doc/results.md).
        5 MHz (project row model_quadrature, 3 dB). The planted fault moves
        one bit-4 unit onto bit 3's select lines in the schematic and the
        layout.
-     - @@Q3@@
+     - model_agreement 0.13 to 1.47 dB and model_quadrature 0.18 to 0.84
+       dB over the five corners, both met (3 dB). The planted fault is caught
+       by model_agreement: 13.41 dB at tt, above 3 dB at two corners of five
+       (faults check of the same run).
    * - Q4
      - A search without a half unit truncates by up to a step, and the
        quadrature null drifts with temperature, so the plan's array gave
@@ -319,18 +330,28 @@ the quadrature trim in, on the core's extraction (@@RUN@@, doc/results.md).
        of 53 fF. The drift proved larger than budgeted (about five codes from
        27 to 85 C at ff), so the tester writes the quadrature code found plus
        two (doc/design_notes.rst).
-     - @@Q4@@
+     - psr_band at ff_hot -23.02 dB, where the code as found gave -19.12 dB
+       in the corner run before the centring; quad_search at most one code at
+       every corner and sample, met (two codes).
    * - Q6
      - A model with Cq = Cq0 + qcode·dCq alone has the wrong slope or a
        total capacitance that swings with qcode.
      - medium
      - Cq = Cq0 + qcode·dC and Cin = Cin0 + (31 - qcode)·dC in
        model/hawkecho.va.
-     - @@Q6@@
+     - The model's transimpedance and noise are the same at qcode 0 and 31
+       at every corner (tt: 85.82 dBOhm and 1.925 pA/rtHz at both; model bench
+       of the same run), and model_quadrature is met (Q3).
    * - Q7
      - The CPU line was stale: the search transient runs about 43 us and the
        outer corners search twice.
      - medium
      - The search at the corner's own temperature runs the in-phase phase
-       alone, and the quadrature sweep shares one operating point.
-     - @@Q7@@
+       alone, and the quadrature sweep shares one operating point. The
+       chain bench drives the engine's clock as a digital source and caps
+       the search's step at a quarter clock.
+     - The search at tt took 36,555 time steps and the chain bench ran out
+       of its 20 minutes at ff_cold and ff_hot (doc/design_notes.rst, "The
+       chain bench ran out of time at ff"). With the engine's clock digital and
+       the search's step capped at a quarter clock, the corner run's spec
+       check took 17 min 35 s and its planted faults 3 min 42 s on 8 cores.

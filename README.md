@@ -34,24 +34,30 @@ A plain inverter passes supply ripple to its output by k = gmp/(gmn + gmp). hawk
 
 ## Key parameters
 
-Figures from `signoff run signoff/hawkecho.toml` (SIGNOFF PASS) with hawkecho_core simulated from its Magic extraction (capacitance only) and the post-amplifier, bias, detector and kit cells on their schematics, at tt (1.8 V, 27 C) and at the worst of the five corners. Supply-rejection figures are after trim, with the code found at 27 C. The datasheet, doc/datasheet.md, gives the pins, the trim procedure, the tester time and every figure before and after trim, and doc/results.md every figure at every corner.
+Figures from `signoff run signoff/hawkecho.toml` on the tree committed as 8f63d93 (SIGNOFF PASS) with hawkecho_core simulated from its Magic extraction (capacitance only) and the post-amplifier, bias, detector and kit cells on their schematics, at tt (1.8 V, 27 C) and at the worst of the five corners. Supply-rejection figures are after both trims, with the in-phase code found at 27 C and the quadrature code found there plus two. The datasheet, doc/datasheet.md, gives the pins, the trim procedure, the tester time and every figure before and after trim, and doc/results.md every figure at every corner.
 
 | Parameter | Limit | tt | Worst | Where |
 |---|---|---|---|---|
 | Transimpedance at 1 MHz | ≥ 80 dBOhm | 85.8 | 82.9 | ff_hot |
-| −3 dB bandwidth | ≥ 10 MHz | 44.8 | 34.4 | ss_cold |
-| Input current noise, 1 to 10 MHz | ≤ 3 pA/rtHz | 2.46 | 2.83 | ff_hot |
-| Supply to output at 1 MHz, after trim | ≤ −20 dB | −43.2 | −25.6 | ff_hot |
-| Echo-to-ripple ratio after trim | ≥ 25 dB | 55.0 | 34.7 | ff_hot |
+| −3 dB bandwidth | ≥ 10 MHz | 40.0 | 29.7 | ss_cold |
+| Input current noise, 1 to 10 MHz | ≤ 3 pA/rtHz | 2.52 | 2.86 | ff_hot |
+| Second harmonic, five mismatch samples at ff_hot | ≤ −40 dBc | | −46.5 | sample 1 |
+| Supply to output at 1 MHz, after trim | ≤ −20 dB | −37.8 | −30.8 | ff_cold |
+| Supply to output after trim, worst of 0.3, 1, 3 and 5 MHz | ≤ −20 dB | −24.0 | −23.0 | ff_hot |
+| Quadrature search, distance from its sweep's minimum | ≤ 2 codes | 0 | 1 | ff_cold, ff_hot |
+| Echo-to-ripple ratio after trim | ≥ 25 dB | 49.7 | 40.2 | ff_hot |
 | Power, no signal | ≤ 4 mW | 1.46 | | |
-| Model against transistors, supply gain over 32 codes | ≤ 3 dB | 0.09 | 0.21 | ss_cold |
+| Model against transistors, 32 in-phase codes at 1 MHz | ≤ 3 dB | 1.47 | 1.47 | tt |
+| Model against transistors, 32 quadrature codes at 5 MHz | ≤ 3 dB | 0.18 | 0.84 | ff_hot |
 | Trim engine: bench failures, unknown outputs after reset, routing violations | 0 | 0 | | |
-| Trim engine: setup slack (slow) and hold slack (fast), 5% derate | ≥ 0 ns | | 45.6, 0.199 | |
-| Area of the drawn core, as signoff reports it | | 230,190 um² | | |
+| Trim engine: setup slack (slow) and hold slack (fast), 5% derate | ≥ 0 ns | | 45.5, 0.207 | |
+| Area of the drawn core, as signoff reports it | | 240,600 um² | | |
 
-| Transimpedance at tt | Supply to output against code, five corners |
+Two stretch rows are missed: the input current noise, 2.49 to 2.86 pA/rtHz over the corners against 2.2 pA/rtHz (noise_stretch), and the worst trimmed supply gain over 0.3 to 5 MHz, −23.0 to −25.9 dB over the corners against −26 dB (psr_band_stretch), because the tester centres the quadrature code on its drift with temperature rather than on its null at 27 C (doc/datasheet.md). The trimmed supply gain stays at or below −20 dB from 85 kHz to 7.0 MHz at every corner and mismatch sample.
+
+| Transimpedance at tt | Supply to output after both trims, five corners |
 |---|---|
-| ![transimpedance](doc/plots/transimpedance.png) | ![supply gain](doc/plots/supply_gain.png) |
+| ![transimpedance](doc/plots/transimpedance.png) | ![trimmed supply gain](doc/plots/trimmed_gain.png) |
 
 ![layout of the core](doc/plots/layout.png)
 
@@ -60,7 +66,7 @@ Figures from `signoff run signoff/hawkecho.toml` (SIGNOFF PASS) with hawkecho_co
 Two commands set up and run everything on a fresh machine:
 
 ```
-make chain        # builds the gm/ID tables, the engine, the core's layout and the model, then runs the whole chain at tt
+make chain        # installs the Python packages, builds the gm/ID tables, the engine, the core's layout and the model, then runs the whole chain at tt
 bash .ci/run      # installs the packages, then runs `make test`: pytest and signoff on every configuration
 ```
 
@@ -68,10 +74,10 @@ The project needs ngspice 45 with XSPICE d_cosim and its vlnggen script, OpenVAF
 
 | Target | What it does |
 |---|---|
-| make | gm/ID tables (tools/gmid.py) into build/gmid, engine library into build/logic, the core's GDS into build/gds, the compiled model into build/model |
+| make | the Python packages of requirements.txt (once), gm/ID tables (tools/gmid.py) into build/gmid, engine library into build/logic, the core's GDS into build/gds, the compiled model into build/model |
 | make layout | the core's GDS alone |
 | make chain | the chain bench at tt, without mismatch samples |
-| make drift | the code found at 27 C applied from 0 to 85 C at each process, on the model, into doc/drift.md (about 20 CPU-minutes, not part of CI) |
+| make drift | both codes found at 27 C, the quadrature code plus the tester's two, applied from 0 to 85 C at each process, on the model, into doc/drift.md (about 20 CPU-minutes, not part of CI) |
 | make test | pytest, then `signoff run` on each configuration in signoff/ |
 | make plots | doc/plots (with the layout pictures) and doc/results.md from the last `signoff run signoff/hawkecho.toml` (after make test or make signoff) |
 

@@ -58,34 +58,45 @@ In the quadrature phase the supply is 1.80 V at the middle of both ramps, so the
 
 Tester time is about 0.24 ms a part: 200 us of start-up, 40.6 us of search and the reading and writing of ten bits.
 
-![one period of the search](plots/trim_period.png)
+| In-phase phase, bit 4 (period 3) | Quadrature phase, bit 4 (period 23) |
+|---|---|
+| ![one period of the in-phase search](plots/trim_period.png) | ![one period of the quadrature search](plots/trim_period_quadrature.png) |
 
 ![whole search at tt](plots/search.png)
 
-The waveforms come from the chain bench at tt (extracted core, engine in d_cosim): one period of the search of bit 4 (period 3), and the whole search.
+The waveforms come from the chain bench at tt of the corner run (extracted core, engine in d_cosim): one period of the in-phase search of bit 4 (period 3), where the detector decides once, at clock 7; one period of the quadrature search of bit 4 (period 23), with the reset released at the middle of the fall (clock 8) and the decision at the middle of the rise (clock 0 of the next period); and the whole search.
 
 ## Electrical characteristics
 
-Every figure below comes from one run of `signoff run signoff/hawkecho.toml` on the tree committed as 2441a56 (SIGNOFF PASS, 18 min 53 s on 8 cores), from which `make plots` wrote doc/results.md and the plots, unless the table says otherwise. "Extracted" means that the core was simulated from its Magic extraction (capacitance only) with the post-amplifier, bias, detector and kit cells on their schematics with estimated wire loads; signoff itself labels these rows "on the schematic" because not every block is drawn. Corners are tt (1.8 V, 27 C) and ss and ff at 0 and 85 C, with 1.71 V at ss and 1.89 V at ff and the resistors and capacitors high at ss and low at ff.
+Every figure below comes from one run of `signoff run signoff/hawkecho.toml` on the tree committed as 8f63d93 (SIGNOFF PASS; its spec check took 17 min 35 s and its planted faults 3 min 42 s on 8 cores), from which `make plots` wrote doc/results.md and the plots, unless the table says otherwise. "Extracted" means that the core was simulated from its Magic extraction (capacitance only) with the post-amplifier, bias, detector and kit cells on their schematics with estimated wire loads; signoff itself labels these rows "on the schematic" because not every block is drawn. Corners are tt (1.8 V, 27 C) and ss and ff at 0 and 85 C, with 1.71 V at ss and 1.89 V at ff and the resistors and capacitors high at ss and low at ff. Supply-rejection figures are after both trims, with the codes that the tester ships from 27 C.
 
 | Parameter | Limit | tt | Worst | Where | Netlist |
 |---|---|---|---|---|---|
 | Transimpedance at 1 MHz | ≥ 80 dBOhm | 85.8 | 82.9 | ff_hot | extracted |
-| −3 dB bandwidth | ≥ 10 MHz | 44.8 | 34.4 | ss_cold | extracted |
-| Input current noise, 1 to 10 MHz, code 31 | ≤ 3 pA/rtHz | 2.46 | 2.83 | ff_hot | extracted |
-| Second harmonic, 200 mVpp differential at 5 MHz | ≤ −40 dBc | −57.9 | −45.1 | ff_hot | extracted |
-| Supply to output at 1 MHz, after trim | ≤ −20 dB | −43.2 | −25.6 | ff_hot | extracted |
-| Same, five mismatch samples at tt | ≤ −20 dB | | −39.8 | sample 5 | extracted |
-| Echo-to-ripple ratio after trim | ≥ 25 dB | 55.0 | 34.7 | ff_hot | extracted |
+| −3 dB bandwidth | ≥ 10 MHz | 40.0 | 29.7 | ss_cold | extracted |
+| Input current noise, 1 to 10 MHz, code 31 | ≤ 3 pA/rtHz | 2.52 | 2.86 | ff_hot | extracted |
+| Second harmonic, 200 mVpp differential at 5 MHz | ≤ −40 dBc | −56.0 | −50.8 | ff_hot | extracted |
+| Same, five mismatch samples at ff_hot | ≤ −40 dBc | | −46.5 | sample 1 | extracted |
+| Supply to output at 1 MHz, after trim | ≤ −20 dB | −37.8 | −30.8 | ff_cold | extracted |
+| Same, five mismatch samples at tt | ≤ −20 dB | | −33.5 | sample 1 | extracted |
+| Supply to output after trim, worst of 0.3, 1, 3 and 5 MHz | ≤ −20 dB | −24.0 | −23.0 | ff_hot | extracted |
+| Same, five mismatch samples at tt | ≤ −20 dB | | −24.1 | sample 3 | extracted |
+| In-phase search, distance from the sweep's minimum at the corner | ≤ 2 codes | 0 | 1 | ss_cold | extracted |
+| Quadrature search, distance from its sweep's minimum at 27 C | ≤ 2 codes | 0 | 1 | ff_cold, ff_hot | extracted |
+| In-phase code found at 27 C against the code found at the corner | ≤ 2 codes | 0 | 1 | ss_hot, ff_cold, ff_hot | extracted |
+| Echo-to-ripple ratio after trim | ≥ 25 dB | 49.7 | 40.2 | ff_hot | extracted |
 | Power, no signal | ≤ 4 mW | 1.46 | | | extracted |
-| TIA loop phase margin | ≥ 45 deg | 72.6 | 71.9 | ss_cold | extracted |
-| Replica loop phase margin | ≥ 45 deg | 69.0 | 69.0 | tt | extracted |
-| Start-up to 1 mV | ≤ 200 us | 141 | 175 | ss_hot | extracted |
-| Output offset, untrimmed, mean ± 3 sigma, five samples | | 2.4 ± 20.8 mV | | | extracted |
-| Injector units' saturation margin, code 16 | ≥ 0 mV | | 60.4 | ff_hot | schematic |
-| Model against transistors, supply gain over 32 codes | ≤ 3 dB | 0.09 | 0.21 | ss_cold | model and extracted |
+| TIA loop phase margin | ≥ 45 deg | 74.9 | 74.5 | ss_cold | extracted |
+| Replica loop phase margin | ≥ 45 deg | 69.5 | 69.5 | tt | extracted |
+| Start-up to 1 mV | ≤ 200 us | 120 | 148 | ss_hot | extracted |
+| Output offset, untrimmed, mean ± 3 sigma, five samples | | −19.0 to +18.8 mV | | | extracted |
+| Injector units' saturation margin, code 16 | ≥ 0 mV | 202 | 60.4 | ff_hot | schematic |
+| Model against transistors, 32 in-phase codes at 1 MHz | ≤ 3 dB | 1.47 | 1.47 | tt | model and extracted |
+| Model against transistors, 32 quadrature codes at 5 MHz | ≤ 3 dB | 0.18 | 0.84 | ff_hot | model and extracted |
 
-The echo-to-ripple ratio is taken with a 10 uApp echo at 2.5 MHz and 50 mVpp of 1 MHz ripple on the supply. The noise is the input-referred current noise from .noise, averaged over 1 to 10 MHz with every unit connected (code 31).
+Two stretch rows are missed. The input current noise is 2.49 to 2.86 pA/rtHz over the corners against the stretch goal of 2.2 pA/rtHz (noise_stretch). The worst trimmed supply gain over 0.3 to 5 MHz is −23.0 to −25.9 dB over the corners, and −24.1 to −27.6 dB over the samples, against the stretch goal of −26 dB (psr_band_stretch), because the tester centres the quadrature code on its drift with temperature rather than on the null at 27 C (see "Supply rejection before and after trim"). The stretch goal at 1 MHz alone, −26 dB, is met at every corner (psr_stretch).
+
+The echo-to-ripple ratio is taken with a 10 uApp echo at 2.5 MHz and 50 mVpp of 1 MHz ripple on the supply. The noise is the input-referred current noise from .noise, averaged over 1 to 10 MHz with every unit connected (code 31). The mismatch samples at ff_hot are taken for the second harmonic because ff_hot has the least margin of the five corners.
 
 | Transimpedance at tt | Input current noise density, code 31 |
 |---|---|
@@ -93,56 +104,69 @@ The echo-to-ripple ratio is taken with a 10 uApp echo at 2.5 MHz and 50 mVpp of 
 
 ## Supply rejection before and after trim
 
-Before trim the array sits at code 16, the middle of its range. After trim it sits at the code found at 27 C, which the part keeps at every temperature. The codes below are those of the chain bench, which sweeps all 32 codes with trim low, runs the search with the engine, and applies the code found at 27 C.
+Before trim the arrays sit at code 16 and qcode 16, the middle of their ranges. After trim the part keeps, at every temperature, the in-phase code found at 27 C and the quadrature code found there plus two. The figures below are from the chain bench of the same run, which sweeps the 32 in-phase codes at 1 MHz at the corner's temperature, runs the search with the engine at 27 C (both phases) and at the corner (the in-phase phase), sweeps the 32 quadrature codes at 5 MHz at 27 C at the in-phase code found, and then takes the supply gain at the corner with the codes shipped (extracted core). The supply gain before trim was taken at 1 MHz only.
 
-| Corner | Supply gain at code 16 (dB) | Code shipped | Supply gain after trim (dB) | Sweep minimum |
-|---|---|---|---|---|
-| tt | −43.2 | 16 | −43.2 | −43.2 dB at code 16 |
-| ss_cold | −27.2 | 15 | −27.7 | −27.7 dB at code 15 |
-| ss_hot | −28.9 | 15 | −28.9 | −28.9 dB at code 16 |
-| ff_cold | −31.5 | 17 | −30.2 | −31.5 dB at code 16 |
-| ff_hot | −24.1 | 17 | −25.6 | −26.7 dB at code 19 |
-| tt, five mismatch samples | −52.6 to −38.0 | 15 to 16 | −52.6 to −39.8 | |
+| Run | Before trim, 1 MHz (dB) | Codes found at 27 C (in-phase, quadrature) | Codes shipped | After trim, 0.3 MHz | 1 MHz | 3 MHz | 5 MHz | Band at or below −20 dB |
+|---|---|---|---|---|---|---|---|---|
+| tt | −44.0 | 16, 15 | 16, 17 | −43.1 | −37.8 | −28.4 | −24.0 | 61 kHz to 7.77 MHz |
+| ss_cold | −25.4 | 15, 10 | 15, 12 | −38.5 | −34.0 | −27.4 | −23.2 | 55 kHz to 7.01 MHz |
+| ss_hot | −26.9 | 15, 10 | 15, 12 | −35.0 | −32.7 | −29.3 | −25.9 | 47 kHz to 9.20 MHz |
+| ff_cold | −32.0 | 18, 21 | 18, 23 | −28.8 | −30.8 | −28.5 | −25.6 | 85 kHz to above 10 MHz |
+| ff_hot | −22.7 | 18, 21 | 18, 23 | −35.2 | −31.1 | −26.5 | −23.0 | 56 kHz to 7.57 MHz |
+| tt, five mismatch samples | −45.0 to −43.0 | 15 to 16, 14 to 15 | 15 to 16, 16 to 17 | −44.8 to −36.5 | −38.2 to −33.5 | −30.6 to −28.5 | −27.6 to −24.1 | 55–61 kHz to 7.88 MHz or above |
 
-![supply gain against code](plots/supply_gain.png)
+Over the five corners the in-phase code shipped spans codes 15 to 18 and the quadrature code found spans qcodes 10 (ss) to 21 (ff), shipped as 12 to 23; over the five samples at tt the quadrature code found is 14 or 15. The in-phase search ends within one code of its sweep's minimum at the corner, and the quadrature search within one code of its sweep's minimum at 27 C, at every corner and sample (the project allows two).
 
-The search ends within one code of the sweep's minimum at every corner and sample (the specification allows two), and the code found at 27 C differs from the code found at the corner's own temperature by at most one code. Over the five corners the shipped code spans codes 15 to 17, and over the five mismatch samples at tt codes 15 and 16. At ff_hot the in-phase part left by the code found at 27 C dominates, which is why trim gains less there than at the other corners. The run of every corner and sample is in doc/results.md (extracted core).
+The trimmed supply gain stays at or below −20 dB from 85 kHz to 7.0 MHz at every corner and sample, which holds the whole of 0.3 to 5 MHz. Below 47 to 85 kHz the ripple passes the sink-gate and reference filters, and the gain rises to −11.0 (ss_cold) to −15.4 dB (ff_hot) at 10 kHz; above 7 to 10 MHz the residual left by both trims grows with frequency, to −16.4 dB (ss_cold) at 10 MHz.
 
-The model gives the same code's drift with temperature at finer steps (doc/drift.md, model figures, `make drift`). With the code found at 27 C, the supply gain stays below −25.6 dB from 0 to 85 C at each process, and the code that would null it moves by at most two codes, at ff.
+| Supply gain after trim, 10 kHz to 10 MHz | Supply gain at 1 MHz against in-phase code | Supply gain at 5 MHz against quadrature code, 27 C |
+|---|---|---|
+| ![trimmed supply gain](plots/trimmed_gain.png) | ![supply gain](plots/supply_gain.png) | ![quadrature gain](plots/quadrature_gain.png) |
+
+The quadrature null moves up with temperature, most at ff: the model's drift record (doc/drift.md, `make drift`, model figures fitted on the extracted core) puts it at qcode 21 at 0 C, 22 at 27 C, 24 at 55 C and 26 at 85 C at ff, and at 10 to 11 at ss. Two codes added to the code found centre the shipped code on that drift: the worst trimmed supply gain over the band then moves from −18.8 dB with the code as found to −22.5 dB (scratch decks on the extracted core, doc/design_notes.rst, "The trimmed supply gain at 5 MHz missed -20 dB at ff_hot"), at the cost of the typical figure at 5 MHz, −24.0 dB at tt where the code as found gives about −39.7 dB.
 
 ## Model
 
-model/hawkecho.va is the channel's behavioural model for system simulation (OpenVAF, continuous-time):
+model/hawkecho.va is the channel's behavioural model for system simulation (OpenVAF, continuous-time). Its input is held at its operating point and the current through it is the signal; the supply enters as v = v(vdd) − vdd_nominal:
 
-    v(outp, outn) = A · [ Zt(s) · i(in) + Hs(s, code) · v(vdd) ] + noise
-    Zt(s) = −Rf · G/(1 + G) / (1 + s·(Rf·Ct + To)/(1 + G) + s²·Rf·Ct·To/(1 + G))
-    Hs(s, code) = (k − gi·Rf)·G/(1 + G) − s·Rf·G/(1 + G)·(Cq·(1 − x) − Cin·x − gi·td)
-    gi = gi0 + code·dgi,  x = (k·G + gi·Rf)/(1 + G),  Ct = Cq + Cin
+    v(outp, outn) = A(s) · (vtia − vref)
+    vtia = −Rf · g · (i(in) + Is) / (1 + b1·s + b2·s²),  g = G / (1 + G + Rf·Gl)
+    Is = [ gi·(1 − s·td) + s·Cq − s²·(L0 + code·Lu + qcode·La) + s³·(D0 + code·Du) ] · v − k · (1 + s·tk) · Y(s) · v
+    Y(s) = 1/Rf + Gl + s·(Ct + Cf) − s²·Lin + s³·Din
+    gi = gi0 + code·dgi,  Gl = Gin + code·gu,  Cq = Cq0 + qcode·dC,  Cin = Cin0 + (31 − qcode)·dC + code·cu,  Ct = Cq + Cin
+    vref = (rs + code·rc) · (1 − s·tr) · v + g · ((1 + Rf·Gl)·k − gi·Rf) · v / (1 + s/wr) + rt · vtia
+    A(s) = A · (1 + s/wz) / ((1 + s/wd) · (1 + s/wp))
 
-with A the post-amplifier's gain and pole, To the inverter's output pole, td the units' delay, and the input noise a white current with a flicker corner plus the inverter's voltage noise across Ct. Cq and Cin are the effective capacitances from the supply and to ground at the input (the transducer, the inverter and the units' own), not the drawn parts alone. The model bench (benches/model.py) fits every parameter from block runs of the extracted core and the post-amplifier at the same corner (supply gain and v(in)/v(vdd) at codes 0, 16 and 31, the transimpedance at code 16, .noise at code 31, and the post-amplifier alone), then sweeps the 32 codes on the model and on the transistors.
+b1 and b2 hold Rf·(Ct + (1 + G)·Cf), Rf·Ct and the inverter's output pole To. Setting a quadrature bit moves a unit from Cin to Cq, so Ct, the transimpedance and the noise do not move with qcode. The input noise is a white current with a flicker corner plus the inverter's voltage noise across Ct + Cf.
+
+The model bench (benches/model.py) fits every parameter from runs of the core's blocks at the same corner, none of them the sweeps it is judged on: with in, fb and vtia held, the supply's current into the input at codes (0, 0), (31, 0) and (0, 31), the input's admittance at codes 0 and 31, fb's admittance and the current from vtia into both, each at 1 and 5 MHz and matched as a cubic in s; with vtia free, the inverter's gain and supply gain; the transimpedance's pole pair for To; .noise at code 31; and the post-amplifier in place. It then sweeps the 32 in-phase codes at 1 MHz (qcode 16) and the 32 quadrature codes at 5 MHz (at the in-phase code of least gain) on the model and on the transistors.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Largest difference in supply gain, codes above −45 dB | ≤ 3 dB | 0.09 | 0.21 | 0.10 | 0.05 | 0.10 |
-| Fitted Rf (kOhm) | | 9.95 | 11.1 | 11.6 | 8.44 | 8.82 |
-| Fitted G | | 42.6 | 29.2 | 41.3 | 43.7 | 39.2 |
-| Fitted A | | 2.00 | 2.33 | 2.10 | 1.82 | 1.63 |
+| Largest difference, 32 in-phase codes at 1 MHz, above −45 dB | ≤ 3 dB | 1.47 | 0.16 | 0.13 | 0.45 | 0.23 |
+| Largest difference, 32 quadrature codes at 5 MHz, above −45 dB | ≤ 3 dB | 0.18 | 0.54 | 0.47 | 0.59 | 0.84 |
+| Fitted Rf (kOhm) | | 10.0 | 11.1 | 11.7 | 8.48 | 8.87 |
+| Fitted G | | 42.3 | 28.6 | 41.0 | 43.7 | 39.3 |
+| Fitted A | | 2.01 | 2.36 | 2.12 | 1.82 | 1.63 |
+| Model's transimpedance at qcode 0 and 31 (dBOhm) | | 85.82, 85.82 | 88.03, 88.03 | 87.58, 87.58 | 83.54, 83.54 | 82.93, 82.93 |
 
-Every fitted parameter at every corner is in doc/results.md. Load the model in ngspice with `pre_osdi build/model/hawkecho.osdi` and an instance such as `nchannel vdd 0 in outp outn hawkecho_model code=16` with the model card that the bench writes into model.cir of its run folder (build/signoff/hawkecho/spec/model/CORNER). The model's noise below about 10 kHz is higher than the transistors', and its post-amplifier pole (about 52 MHz) is fitted up to 10 MHz and lies below the transistors' −3 dB point.
+The planted fault that moves one bit-4 unit of the injector onto bit 3's select lines, in the schematic and the layout, is caught by the in-phase row of this table: 13.41 dB at tt, above 3 dB at two corners of five (faults check of the same run).
+
+Every fitted parameter at every corner is in doc/results.md (model bench of the same run, extracted core). Load the model in ngspice with `pre_osdi build/model/hawkecho.osdi` and an instance such as `nchannel vdd 0 in outp outn hawkecho_model code=16 qcode=16` with the model card that the bench writes into model.cir of its run folder (build/signoff/hawkecho/spec/model/CORNER). The model's noise below about 10 kHz is higher than the transistors'.
 
 ## Trim engine
 
-rtl/trim_engine.sv is synthesised and placed apart from the analog top (cells/hawkecho.spice), which meets it through eng_code[4:0], eng_cmp_clk and eng_cmp_rst (into the top) and dec (out of it); code_out is the engine's code. In the chain bench the engine runs beside the transistors in ngspice's d_cosim, compiled by Verilator. Its own checks are a self-checking bench in Icarus around a behavioural channel, whose every search is compared bit for bit with a reference search fed the same decisions, a reset test, and the stock OpenROAD flow on sky130hd.
+rtl/trim_engine.sv is synthesised and placed apart from the analog top (cells/hawkecho.spice), which meets it through eng_code[4:0], eng_qcode[4:0], eng_cmp_clk and eng_cmp_rst (into the top) and dec (out of it); code_out and qcode_out are the engine's codes. In the chain bench the engine runs beside the transistors in ngspice's d_cosim, compiled by Verilator. Its own checks are a self-checking bench in Icarus around a behavioural channel, whose every search is compared bit for bit with a reference search fed the same decisions, a reset test, and the stock OpenROAD flow on sky130hd.
 
 | Check | Limit | Result | Run |
 |---|---|---|---|
-| Self-checking bench: 672 searches (every null at four offsets and four noise levels, and 160 directed vote patterns), 13,440 decisions | 0 failures | 0 | logic bench (Icarus) |
+| Self-checking bench: 832 searches of both phases (every null at several offsets and noise levels, and 320 directed vote patterns, ties included, on both phases), 33,280 decisions, each search compared bit for bit and on every clock with a reference | 0 failures | 0 | logic bench (Icarus) |
 | Outputs unknown after reset, with every input but rst_n at X | 0 | 0 | logic bench (Icarus) |
 | Routing violations | 0 | 0 | flow bench (OpenROAD, sky130hd) |
-| Setup slack, ss_100C_1v60, 5% derate, 62.5 ns period | ≥ 0 ns | 45.6 | flow bench |
-| Hold slack, ff_n40C_1v95, 5% derate | ≥ 0 ns | 0.199 | flow bench |
+| Setup slack, ss_100C_1v60, 5% derate, 62.5 ns period | ≥ 0 ns | 45.51 ns | flow bench |
+| Hold slack, ff_n40C_1v95, 5% derate | ≥ 0 ns | 0.207 ns | flow bench |
 
-The routed engine has 259 cells without fill (27 flip-flops) on a die of 74.2 × 74.2 um. The slack is taken after the flow by OpenSTA with one corner's Liberty at a time and the flow's extracted parasitics, because the flow's own report mixes its corners.
+The planted fault that keeps a bit on two votes of four is caught by the logic bench with 411 failures. The routed engine has 365 standard cells without fill (34 flip-flops, 2,919 um² of cells). The slack is taken after the flow by OpenSTA with one corner's Liberty at a time and the flow's extracted parasitics, because the flow's own report mixes its corners.
 
 ![routed trim engine](plots/trim_engine.png)
 
@@ -152,11 +176,14 @@ The routed engine has 259 cells without fill (27 flip-flops) on a die of 74.2 ×
 
 The injector array runs along the core, one unit a column. Main and replica units alternate, and each bit's units are spread so that its centroid is at the array's middle. The front end at the right end holds the TIA and replica inverters on a common centroid with Rf and the four 4·Rf segments interleaved. The MIM capacitors lie over the resistor field, and the supply ring is vdd on met3 with vss on met4 above it.
 
-The extracted wiring on in is about 0.48 pF (`signoff extract signoff/core.toml`), most of it the array's 1 mm input line and the MIM top plate's charge to its own bottom plate. Cq was re-centred on it (47.4 um square), which leaves a quadrature part at the trimmed code of −0.041 at ss_cold and +0.045 at ff_hot (chain bench, extracted).
+The quadrature array sits at the right end of the MIM field over the resistor field, with Cq0 (47.4 um square) beside it: two rows of sixteen 5 × 5 um units in a point-symmetric order, so that every bit of two or more units centres on the array's middle, with the half unit in the place of a second bit-0 unit, a ring of 40 dummy units around them, and the plate drivers and the bit complements in a strip of their own.
+
+The extracted wiring on in is about 0.61 pF with the array in (`signoff extract signoff/core.toml`), most of it the array's 1 mm input line, the quadrature buses and the MIM top plates' charge to their own bottom plates. At 27 C the quadrature null then falls at qcode 15 at tt, 10 at ss and 22 at ff, the minimum of the quadrature sweep at 5 MHz (chain bench of the corner run, extracted core).
 
 | Core pin | Edge | Metal |
 |---|---|---|
 | c4 to c0, trim | left | met2 |
+| q4 to q0 | top | met2 |
 | in, rin, fb, rfb, vtia, vref | bottom | met2 |
 | vq | top | met2 |
 | vdd, vss | ring | met3, met4 |

@@ -5,64 +5,96 @@ Drawn blocks, simulated from their extraction: hawkecho_core; every other block 
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Other runs |
 |---|---|---|---|---|---|---|---|---|
-| transimpedance | ≥ 80 | dBOhm | 85.81 | 88.02 | 87.58 | 83.54 | 82.92 |  |
-| bandwidth | ≥ 10 | MHz | 44.83 | 34.4 | 39.1 | 43.5 | 37.01 |  |
-| noise | ≤ 3 | pA/rtHz | 2.462 | 2.394 | 2.585 | 2.489 | 2.828 |  |
-| noise_stretch | ≤ 2.2 (stretch) | pA/rtHz | 2.462 | 2.394 | 2.585 | 2.489 | 2.828 |  |
-| hd2 | ≤ -40 | dBc | -57.87 | -53.26 | -60.85 | -52.04 | -45.07 |  |
-| offset | (stretch) | mV |  |  |  |  |  | tt, 3sigma of 5 samples: -18.39 to 23.16 |
-| psr | ≤ -20 | dB | -43.16 | -27.71 | -28.91 | -30.16 | -25.64 |  |
-| psr_mismatch | ≤ -20 | dB |  |  |  |  |  | tt sample 1: -44.56; tt sample 2: -43.05; tt sample 3: -39.97; tt sample 4: -52.56; tt sample 5: -39.77 |
-| psr_stretch | ≤ -26 (stretch) | dB | -43.16 | -27.71 | -28.91 | -30.16 | -25.64 |  |
-| psr_mid_code | (stretch) | dB | -43.16 | -27.22 | -28.94 | -31.52 | -24.05 |  |
-| trim_search | ≤ 2 | codes | 0 | 1 | 1 | 1 | 1 |  |
-| function_typical | ≥ 25 | dB | 55.01 |  |  |  |  |  |
-| function | ≥ 25 | dB | 55.01 | 41.82 | 42.54 | 39.81 | 34.66 |  |
+| transimpedance | ≥ 80 | dBOhm | 85.81 | 88.03 | 87.58 | 83.54 | 82.93 |  |
+| bandwidth | ≥ 10 | MHz | 40.03 | 29.65 | 34.37 | 40.12 | 34.3 |  |
+| noise | ≤ 3 | pA/rtHz | 2.517 | 2.491 | 2.666 | 2.527 | 2.858 |  |
+| noise_stretch | ≤ 2.2 (stretch) | pA/rtHz | 2.517 | 2.491 | 2.666 | 2.527 | 2.858 |  |
+| hd2 | ≤ -40 | dBc | -56.01 | -65.07 | -58.31 | -54.1 | -50.76 |  |
+| offset | (stretch) | mV |  |  |  |  |  | tt, 3sigma of 5 samples: -19.01 to 18.78 |
+| psr | ≤ -20 | dB | -37.78 | -33.96 | -32.74 | -30.76 | -31.11 |  |
+| psr_mismatch | ≤ -20 | dB |  |  |  |  |  | tt sample 1: -33.45; tt sample 2: -38.19; tt sample 3: -37.99; tt sample 4: -37.86; tt sample 5: -38.16 |
+| psr_stretch | ≤ -26 (stretch) | dB | -37.78 | -33.96 | -32.74 | -30.76 | -31.11 |  |
+| psr_mid_code | (stretch) | dB | -43.97 | -25.36 | -26.94 | -31.98 | -22.74 |  |
+| trim_search | ≤ 2 | codes | 0 | 1 | 0 | 0 | 0 |  |
+| function_typical | ≥ 25 | dB | 49.71 |  |  |  |  |  |
+| function | ≥ 25 | dB | 49.71 | 48.03 | 46.35 | 40.4 | 40.16 |  |
 | power | ≤ 4 | mW | 1.462 |  |  |  |  |  |
-| tia_stability | ≥ 45 | deg | 72.64 | 71.89 | 72.83 | 74.24 | 78.66 |  |
-| replica_stability | ≥ 45 | deg | 69.01 | 69.69 | 69.15 | 70.69 | 75.46 |  |
-| startup | ≤ 200 | us | 140.6 | 167.1 | 175.2 | 111.7 | 116.6 |  |
-| model_agreement | ≤ 3 | dB | 0.08638 | 0.213 | 0.1004 | 0.04624 | 0.09595 |  |
+| tia_stability | ≥ 45 | deg | 74.94 | 74.52 | 75.48 | 76.15 | 80.28 |  |
+| replica_stability | ≥ 45 | deg | 69.48 | 70.06 | 69.74 | 71.18 | 76.31 |  |
+| startup | ≤ 200 | us | 119.6 | 141.1 | 147.5 | 96.18 | 100.6 |  |
+| model_agreement | ≤ 3 | dB | 1.466 | 0.159 | 0.1283 | 0.4494 | 0.2262 |  |
 | logic_bench | ≤ 0 | failures | 0 |  |  |  |  |  |
 | logic_reset | ≤ 0 | outputs | 0 |  |  |  |  |  |
 | flow_routing | ≤ 0 | violations | 0 |  |  |  |  |  |
-| flow_setup | ≥ 0 | ns | 45.62 |  |  |  |  |  |
-| flow_hold | ≥ 0 | ns | 0.199 |  |  |  |  |  |
-| shipped_code_drift | ≤ 2 | codes | 0 | 1 | 0 | 0 | 1 |  |
-| unit_saturation | ≥ 0 | mV | 206 | 256.3 | 164.5 | 200.3 | 60.36 |  |
+| flow_setup | ≥ 0 | ns | 45.51 |  |  |  |  |  |
+| flow_hold | ≥ 0 | ns | 0.207 |  |  |  |  |  |
+| shipped_code_drift | ≤ 2 | codes | 0 | 0 | 1 | 1 | 1 |  |
+| psr_band | ≤ -20 | dB | -23.97 | -23.16 | -25.88 | -25.64 | -23.02 |  |
+| psr_band_mismatch | ≤ -20 | dB |  |  |  |  |  | tt sample 1: -27.6; tt sample 2: -24.24; tt sample 3: -24.08; tt sample 4: -24.38; tt sample 5: -24.33 |
+| psr_band_stretch | ≤ -26 (stretch) | dB | -23.97 | -23.16 | -25.88 | -25.64 | -23.02 |  |
+| quad_search | ≤ 2 | codes | 0 | 0 | 0 | 1 | 1 |  |
+| model_quadrature | ≤ 3 | dB | 0.1766 | 0.5428 | 0.4717 | 0.5901 | 0.8395 |  |
+| hd2_mismatch | ≤ -40 | dBc |  |  |  |  |  | ff_hot sample 1: -46.54; ff_hot sample 2: -50.13; ff_hot sample 3: -52.44; ff_hot sample 4: -48.79; ff_hot sample 5: -55.23 |
+| unit_saturation | ≥ 0 | mV | 202 | 252.8 | 164.5 | 195.3 | 60.36 |  |
 
-Trim, from the chain bench's command.log of the same run. The sweep's minimum and the code found are at the corner's temperature; the part ships with the code found at 27 C, and the supply gain after trim is taken with it.
+Trim, from the chain bench's command.log of the same run. The in-phase sweep's minimum and the code found are at the corner's temperature; the quadrature sweep (5 MHz) and the quadrature search are at 27 C, where the part is trimmed. The part ships with the in-phase code found at 27 C and the quadrature code found there plus two (capped at 31), and the supply gain after trim is taken with them at the corner.
 
-| Run | Sweep minimum (code) | Code found | Code shipped | Supply gain at code 16 (dB) | After trim (dB) | Sweep minimum (dB) |
-|---|---|---|---|---|---|---|
-| tt | 16 | 16 | 16 | -43.2 | -43.2 | -43.2 |
-| ss_cold | 15 | 14 | 15 | -27.2 | -27.7 | -27.7 |
-| ss_hot | 16 | 15 | 15 | -28.9 | -28.9 | -28.9 |
-| ff_cold | 16 | 17 | 17 | -31.5 | -30.2 | -31.5 |
-| ff_hot | 19 | 18 | 17 | -24.1 | -25.6 | -26.7 |
-| tt_sample_1 | 16 | 16 | 16 | -44.6 | -44.6 | -44.6 |
-| tt_sample_2 | 16 | 16 | 16 | -43.1 | -43.1 | -43.1 |
-| tt_sample_3 | 15 | 15 | 15 | -38.0 | -40.0 | -40.0 |
-| tt_sample_4 | 16 | 16 | 16 | -52.6 | -52.6 | -52.6 |
-| tt_sample_5 | 16 | 16 | 16 | -39.8 | -39.8 | -39.8 |
+| Run | In-phase sweep minimum | Code found | Code shipped | Quadrature sweep minimum | Quadrature code found | Quadrature code shipped | At code 16, 1 MHz (dB) | After trim, 0.3 MHz | 1 MHz | 3 MHz | 5 MHz | Worst (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 16 | 16 | 16 | 15 | 15 | 17 | -44.0 | -43.1 | -37.8 | -28.4 | -24.0 | -24.0 |
+| ss_cold | 16 | 15 | 15 | 10 | 10 | 12 | -25.4 | -38.5 | -34.0 | -27.4 | -23.2 | -23.2 |
+| ss_hot | 16 | 16 | 15 | 10 | 10 | 12 | -26.9 | -35.0 | -32.7 | -29.3 | -25.9 | -25.9 |
+| ff_cold | 17 | 17 | 18 | 22 | 21 | 23 | -32.0 | -28.8 | -30.8 | -28.5 | -25.6 | -25.6 |
+| ff_hot | 19 | 19 | 18 | 22 | 21 | 23 | -22.7 | -35.2 | -31.1 | -26.5 | -23.0 | -23.0 |
+| tt_sample_1 | 16 | 15 | 15 | 15 | 14 | 16 | -44.5 | -36.5 | -33.5 | -30.6 | -27.6 | -27.6 |
+| tt_sample_2 | 16 | 16 | 16 | 15 | 15 | 17 | -45.0 | -43.0 | -38.2 | -28.7 | -24.2 | -24.2 |
+| tt_sample_3 | 16 | 16 | 16 | 15 | 15 | 17 | -44.4 | -43.1 | -38.0 | -28.5 | -24.1 | -24.1 |
+| tt_sample_4 | 16 | 16 | 16 | 15 | 15 | 17 | -43.0 | -44.8 | -37.9 | -28.8 | -24.4 | -24.4 |
+| tt_sample_5 | 16 | 16 | 16 | 15 | 15 | 17 | -44.8 | -40.6 | -38.2 | -28.8 | -24.3 | -24.3 |
+
+Band where the supply gain after trim stays at or below -20 dB, from the chain bench's sweep of 10 kHz to 10 MHz (supply_gain.txt of the same run) with both codes shipped. An edge written as a bound is the end of the sweep.
+
+| Run | From | To |
+|---|---|---|
+| tt | 61 kHz | 7.77 MHz |
+| ss_cold | 55 kHz | 7.01 MHz |
+| ss_hot | 47 kHz | 9.20 MHz |
+| ff_cold | 85 kHz | above 10 MHz |
+| ff_hot | 56 kHz | 7.57 MHz |
+| tt_sample_1 | 55 kHz | above 10 MHz |
+| tt_sample_2 | 61 kHz | 7.99 MHz |
+| tt_sample_3 | 60 kHz | 7.88 MHz |
+| tt_sample_4 | 59 kHz | 8.13 MHz |
+| tt_sample_5 | 60 kHz | 8.08 MHz |
 
 Model parameters, fitted by the model bench from block runs at each corner (command.log of the same run), and the largest difference between the model and the transistors over the codes above -45 dB.
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Rf (kOhm) | 9.95 | 11.1 | 11.6 | 8.44 | 8.82 |
-| G | 42.6 | 29.2 | 41.3 | 43.7 | 39.2 |
-| k | 0.477 | 0.474 | 0.477 | 0.478 | 0.497 |
-| gi0 (uS) | 30.3 | 27.3 | 26.1 | 35.4 | 33.4 |
-| dgi (uS) | 1.12 | 1.01 | 0.97 | 1.31 | 1.24 |
-| Cq (pF) | 6.21 | 6.57 | 6.78 | 5.61 | 5.59 |
-| Cin (pF) | 6.88 | 6.6 | 6.8 | 7.01 | 6.86 |
-| unit delay (ns) | -0.46 | 1.63 | 1.74 | -2.56 | -1.53 |
-| output pole (MHz) | 170 | 101 | 138 | 238 | 282 |
-| A | 2 | 2.33 | 2.1 | 1.82 | 1.63 |
-| A's pole (MHz) | 52.4 | 56.8 | 53.1 | 54.7 | 52.4 |
-| white noise (pA/rtHz) | 1.79 | 1.63 | 1.84 | 1.85 | 2.06 |
-| flicker corner (kHz) | 457 | 377 | 351 | 576 | 564 |
-| voltage noise (nV/rtHz) | 2.65 | 3.04 | 2.95 | 2.49 | 2.87 |
-| agreement (dB) | 0.0864 | 0.213 | 0.1 | 0.0462 | 0.0959 |
-| at code | 15 | 14 | 15 | 18 | 22 |
+| Rf (kOhm) | 10 | 11.1 | 11.7 | 8.48 | 8.87 |
+| G | 42.3 | 28.6 | 41 | 43.7 | 39.3 |
+| k | 0.477 | 0.474 | 0.478 | 0.479 | 0.498 |
+| gi0 (uS) | 29.1 | 26.2 | 25.1 | 34.1 | 32 |
+| dgi (uS) | 1.14 | 1.02 | 0.978 | 1.33 | 1.26 |
+| unit delay (ns) | -2.44 | -1.80 | -2.69 | -2.18 | -2.65 |
+| Cq0 (pF) | 5.22 | 5.74 | 5.74 | 4.72 | 4.72 |
+| Cin0 (pF) | 5.73 | 5.71 | 5.75 | 5.73 | 5.78 |
+| dC (fF) | 55.9 | 64.2 | 64.2 | 48.4 | 48.4 |
+| Cf (fF) | 41.8 | 41 | 41.1 | 42.5 | 42.7 |
+| Ct held at code 16 (pF) | 12.92 | 13.68 | 13.74 | 12.18 | 12.25 |
+| Ct from Zt's poles (pF) | 12.92 | 13.68 | 13.74 | 12.18 | 12.24 |
+| output pole (MHz) | 145 | 90.5 | 117 | 200 | 238 |
+| A | 2.01 | 2.36 | 2.12 | 1.82 | 1.63 |
+| A's pole (MHz) | 80.3 | 69.3 | 67 | 111 | 109 |
+| white noise (pA/rtHz) | 1.82 | 1.64 | 1.85 | 1.89 | 2.1 |
+| flicker corner (kHz) | 477 | 408 | 384 | 569 | 567 |
+| voltage noise (nV/rtHz) | 2.77 | 3.15 | 3.09 | 2.57 | 2.91 |
+| model Zt at qcode 0 (dBOhm) | 85.82 | 88.03 | 87.58 | 83.54 | 82.93 |
+| model Zt at qcode 31 (dBOhm) | 85.82 | 88.03 | 87.58 | 83.54 | 82.93 |
+| model noise at qcode 0 (pA/rtHz) | 1.925 | 1.724 | 1.934 | 2.026 | 2.248 |
+| model noise at qcode 31 (pA/rtHz) | 1.925 | 1.724 | 1.934 | 2.026 | 2.248 |
+| agreement, in-phase codes (dB) | 1.47 | 0.159 | 0.128 | 0.449 | 0.226 |
+| at code | 16 | 15 | 15 | 17 | 19 |
+| quadrature sweep at code | 16 | 16 | 16 | 17 | 19 |
+| agreement, quadrature codes (dB) | 0.177 | 0.543 | 0.472 | 0.59 | 0.84 |
+| at qcode | 16 | 11 | 11 | 20 | 27 |
