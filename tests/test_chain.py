@@ -237,3 +237,37 @@ def test_stale_engine_library_refused(chain, tmp_path, monkeypatch):
     os.remove(library)
     with pytest.raises(chain.BenchError):
         chain.engine_library()
+
+
+def test_clock_phase_known_answers(chain, monkeypatch):
+    # d_osc rises where its phase passes half a cycle: a rise at half a clock needs phase 0,
+    # at time 0 half a cycle, and at a quarter clock a quarter cycle
+    for delay, phase in ((chain.CLOCK / 2, 0.0), (0.0, 180.0), (chain.CLOCK / 4, 90.0), (3 * chain.CLOCK / 4, 270.0)):
+        monkeypatch.setattr(chain, "CLOCK_DELAY", delay)
+        assert chain.clock_phase() == pytest.approx(phase)
+
+
+def test_tester_clock_rises_on_the_clock_edges(chain, tmp_path):
+    # the bench's own clock lines, seen through a bridge: rises at edge_time(k), falls half a clock later
+    deck_lines = chain.deck("header.spice", "netlist.spice", "cells.spice", []).splitlines()
+    clock = [line for line in deck_lines if line.split()[:1] and line.split()[0] in ("vclkset", "aclk", ".model")
+             and ("clkset" in line or "tester_clock" in line)]
+    assert len(clock) == 3, clock
+    lines = ["tester clock", *clock,
+             "aview [lclk] [vclk] view", ".model view dac_bridge(out_low=0 out_high=1.8 t_rise=1e-12 t_fall=1e-12)",
+             "rview vclk 0 1meg", ".control", "tran 0.1n 400n 0 0.5n", "wrdata clock.txt v(vclk)", ".endc", ".end"]
+    deck = tmp_path / "clock.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    data = np.loadtxt(tmp_path / "clock.txt")
+    time_points, level = data[:, 0], data[:, 1]
+    high = level > 0.9
+    changes = np.nonzero(high[1:] != high[:-1])[0]
+    rises = [time_points[k + 1] for k in changes if high[k + 1]]
+    falls = [time_points[k + 1] for k in changes if not high[k + 1]]
+    assert len(rises) == 6 and len(falls) == 6, (rises, falls)
+    # to one time step of the deck, against a clock of 62.5 ns
+    for edge, (rise, fall) in enumerate(zip(rises, falls)):
+        assert rise == pytest.approx(chain.edge_time(edge), abs=0.6e-9)
+        assert fall == pytest.approx(chain.edge_time(edge) + chain.CLOCK / 2, abs=0.6e-9)
