@@ -56,7 +56,7 @@ plots:
 	$(KLAYOUT_PYTHON) tools/layout_png.py build/gds/hawkecho_core.gds doc/plots/layout.png
 	$(PYTHON) tools/datasheet.py $(RUN) doc/results.md signoff/hawkecho.limits.toml signoff/hawkecho.toml
 
-pytest:
+pytest: requirements
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

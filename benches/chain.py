@@ -46,8 +46,9 @@ LOGIC_HIGH = 1.8
 
 # Largest time step of the search, a quarter clock. The supply's ramps, the engine's clock and
 # its outputs to the detector set breakpoints of their own, where the step starts small again;
-# between them the channel settles on its own time constants. With 5 ns the cap held most
-# steps, and the decisions fell at the same times to 0.02 ns with either.
+# between them the channel settles on its own time constants. A 5 ns cap held most steps; over
+# the first 6 us of the search at tt the detector's edges fell at the same times to 0.02 ns
+# with a 5 ns and a 15 ns cap (doc/design_notes.rst, "The chain bench ran out of time at ff").
 SEARCH_MAX_STEP = CLOCK / 4
 
 # The tester writes the quadrature code found plus two, capped at 31. The quadrature null moves

@@ -430,8 +430,8 @@ node, and the 5 ns cap on the step held most of the rest. The engine's clock
 now enters d_cosim as a digital source (d_osc, rising at the same clock edges),
 and the search's step is capped at a quarter clock. In the first 6 us of the
 search at tt (scratch, the bench's deck cut short) the steps fell from 5,059 to
-1,535, and the detector's clock, reset and decision edges moved by at most
-0.02 ns between the 5 ns and the quarter-clock cap. The engine's edges now lie
+1,535 (digital clock and a 15 ns cap), and the detector's clock, reset and
+decision edges moved by at most 0.02 ns between a 5 ns and a 15 ns cap. The engine's edges now lie
 on the clock edges that the supply's ramps are centred on, where the analog
 clock's threshold crossing had put them 1.7 ns late. ``signoff sim
 signoff/hawkecho.toml chain --corner tt`` then gave the same codes and band

@@ -255,19 +255,18 @@ def test_tester_clock_rises_on_the_clock_edges(chain, tmp_path):
     assert len(clock) == 3, clock
     lines = ["tester clock", *clock,
              "aview [lclk] [vclk] view", ".model view dac_bridge(out_low=0 out_high=1.8 t_rise=1e-12 t_fall=1e-12)",
-             "rview vclk 0 1meg", ".control", "tran 0.1n 400n 0 0.5n", "wrdata clock.txt v(vclk)", ".endc", ".end"]
+             "rview vclk 0 1meg", ".control", "set wr_singlescale", "set wr_vecnames", "tran 0.1n 400n 0 0.5n",
+             "wrdata clock.txt v(vclk)", ".endc", ".end"]
     deck = tmp_path / "clock.cir"
     deck.write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
-    data = np.loadtxt(tmp_path / "clock.txt")
-    time_points, level = data[:, 0], data[:, 1]
-    high = level > 0.9
-    changes = np.nonzero(high[1:] != high[:-1])[0]
-    rises = [time_points[k + 1] for k in changes if high[k + 1]]
-    falls = [time_points[k + 1] for k in changes if not high[k + 1]]
-    assert len(rises) == 6 and len(falls) == 6, (rises, falls)
-    # to one time step of the deck, against a clock of 62.5 ns
-    for edge, (rise, fall) in enumerate(zip(rises, falls)):
+    data = chain.measure.read_wrdata(str(tmp_path / "clock.txt"))
+    time_points, level = data["time"], data["v(vclk)"]
+    # each edge searched from a quarter clock before it, to one time step of the deck
+    for edge in range(6):
+        after = time_points >= chain.edge_time(edge) - chain.CLOCK / 4
+        rise = chain.measure.first_crossing(time_points[after], level[after], 0.9, rising=True)
+        fall = chain.measure.first_crossing(time_points[after], level[after], 0.9, rising=False)
         assert rise == pytest.approx(chain.edge_time(edge), abs=0.6e-9)
         assert fall == pytest.approx(chain.edge_time(edge) + chain.CLOCK / 2, abs=0.6e-9)

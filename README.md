@@ -67,7 +67,7 @@ Two commands set up and run everything on a fresh machine:
 
 ```
 make chain        # installs the Python packages, builds the gm/ID tables, the engine, the core's layout and the model, then runs the whole chain at tt
-bash .ci/run      # installs the packages, then runs `make test`: pytest and signoff on every configuration
+bash .ci/run      # installs make and g++ where missing, then runs `make test`: the Python packages, the builds, pytest and signoff on every configuration
 ```
 
 The project needs ngspice 45 with XSPICE d_cosim and its vlnggen script, OpenVAF, Verilator, Icarus Verilog, Magic, netgen and KLayout (which signoff runs on the drawn core), Yosys, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME, the sky130A kit under $PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command that judges every row of the specification from signoff/hawkecho.toml (with signoff/core.toml for the drawn core and signoff/crossings.toml for the crossings). Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. Rows not yet met are listed in signoff/pending, which is empty at present.
