@@ -5,7 +5,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import gdstk
 
-from devices import LAYERS, METALS, label, place, rect, snap, via_stack
+from devices import METALS, horizontal, label, place, rect, shape_at, snap, stack, stack_row, vertical, via_stack
 from frontend import CAPACITORS, draw_capacitors, draw_frontend
 from injector_array import ROW_Y, draw_array
 from quadrature import LINES, draw_drivers, draw_quadrature_array
@@ -23,7 +23,6 @@ CAP_GAP = 6.0
 BUS = 1.0
 LINE = 0.26
 PIN_WIRE = 0.4
-CUT_BOX = 0.38
 
 # met4 buses over the pfet row, and below the lowest line over the nfet row
 CIN_BUS = 6.0
@@ -41,46 +40,6 @@ QUAD_GAP = 3.0
 # trimt climbs the corridor beside the front end to the half unit's driver
 TRIM_CLEARANCE = 0.7
 DRIVER_GAP = 2.5
-
-
-def stack(cell, x, y, bottom, top):
-    """One cut on each level from bottom to top at (x, y), with a pad on every metal."""
-    half = CUT_BOX / 2
-    box = (x - half, y - half, x + half, y + half)
-    via_stack(cell, box, bottom, top, pads=False)
-    for layer in METALS[METALS.index(bottom):METALS.index(top) + 1]:
-        if layer in ("met3", "met4"):
-            rect(cell, layer, x - half, y - 0.32, x + half, y + 0.32)
-        else:
-            rect(cell, layer, *box)
-
-
-def stack_row(cell, x0, x1, y0, y1, bottom, top, pads, length=3.0, pitch=8.0):
-    """Cut arrays along a rail from x0 to x1, each length long, with pads on the listed metals."""
-    count = max(1, int((x1 - x0 - length) / pitch) + 1)
-    for index in range(count):
-        box = (x0 + index * pitch, y0, x0 + index * pitch + length, y1)
-        via_stack(cell, box, bottom, top, pads=False)
-        for layer in pads:
-            rect(cell, layer, *box)
-
-
-def shape_at(cell, layer, x, y, dx=0.0, dy=0.0):
-    """Bounding box, moved by (dx, dy), of the polygon of layer in cell that holds (x, y)."""
-    number, datatype = LAYERS[layer]
-    for polygon in cell.polygons:
-        if polygon.layer == number and polygon.datatype == datatype and polygon.contain((x, y)):
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            return (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
-    raise ValueError(f"no {layer} at ({x}, {y}) in {cell.name}")
-
-
-def vertical(cell, layer, x, y0, y1, width):
-    return rect(cell, layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
-
-
-def horizontal(cell, layer, y, x0, x1, width):
-    return rect(cell, layer, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
 
 
 def draw_core():

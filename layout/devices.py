@@ -64,6 +64,7 @@ IMPLANT_ENCLOSURE = 0.125
 NWELL_ENCLOSURE = 0.18
 LVTN_ENCLOSURE = 0.18
 STRIP = LICON + 2 * LICON_TO_GATE
+CUT_BOX = 0.38
 
 GRID = 0.005
 
@@ -309,3 +310,55 @@ def moved(value, x, y, rotation=0, x_reflection=False):
         (ax, ay), (bx, by) = turned
         return (snap(min(ax, bx)), snap(min(ay, by)), snap(max(ax, bx)), snap(max(ay, by)))
     return value
+
+
+def stack(cell, x, y, bottom, top):
+    """One cut on each level from bottom to top at (x, y), with a pad on every metal."""
+    half = CUT_BOX / 2
+    box = (x - half, y - half, x + half, y + half)
+    via_stack(cell, box, bottom, top, pads=False)
+    for layer in METALS[METALS.index(bottom):METALS.index(top) + 1]:
+        if layer in ("met3", "met4"):
+            rect(cell, layer, x - half, y - 0.32, x + half, y + 0.32)
+        else:
+            rect(cell, layer, *box)
+
+
+def stack_row(cell, x0, x1, y0, y1, bottom, top, pads, length=3.0, pitch=8.0):
+    """Cut arrays along a rail from x0 to x1, each length long, with pads on the listed metals."""
+    count = max(1, int((x1 - x0 - length) / pitch) + 1)
+    for index in range(count):
+        box = (x0 + index * pitch, y0, x0 + index * pitch + length, y1)
+        via_stack(cell, box, bottom, top, pads=False)
+        for layer in pads:
+            rect(cell, layer, *box)
+
+
+def shape_at(cell, layer, x, y, dx=0.0, dy=0.0):
+    """Bounding box, moved by (dx, dy), of the polygon of layer in cell that holds (x, y)."""
+    number, datatype = LAYERS[layer]
+    for polygon in cell.polygons:
+        if polygon.layer == number and polygon.datatype == datatype and polygon.contain((x, y)):
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            return (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+    raise ValueError(f"no {layer} at ({x}, {y}) in {cell.name}")
+
+
+def vertical(cell, layer, x, y0, y1, width):
+    return rect(cell, layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
+
+
+def horizontal(cell, layer, y, x0, x1, width):
+    return rect(cell, layer, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
+
+
+def supply_ring(cell, outline, width):
+    """vdd on met3 and vss on met4 over it, each a ring of the given width inside outline; returns the inner box."""
+    x0, y0, x1, y1 = outline
+    inner = (x0 + width, y0 + width, x1 - width, y1 - width)
+    for layer in ("met3", "met4"):
+        rect(cell, layer, x0, y0, x1, inner[1])
+        rect(cell, layer, x0, inner[3], x1, y1)
+        rect(cell, layer, x0, inner[1], inner[0], inner[3])
+        rect(cell, layer, inner[2], inner[1], x1, inner[3])
+    return inner
