@@ -1,6 +1,7 @@
 hawkecho transimpedance, bandwidth and output offset at code 16
 .include $ROOT/cells/hawkecho.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/wires.spice
 .param code=16
 vsup vsrc 0 {vdd}
 iin 0 in dc 0 ac 1

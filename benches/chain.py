@@ -346,6 +346,7 @@ def deck(header, netlist, cells_file, control_lines):
         f".include {netlist}",
         f".include {cells_file}",
         f".include {os.path.join(ROOT, 'cells', 'hawkecho.spice')}",
+        f".include {os.path.join(ROOT, 'benches', 'wires.spice')}",
         "",
         "xdut vdd 0 in outp outn ibias vq trim cin4 cin3 cin2 cin1 cin0 qin4 qin3 qin2 qin1 qin0",
         "+ eng4 eng3 eng2 eng1 eng0 qeng4 qeng3 qeng2 qeng1 qeng0 eng_clk eng_rst dec hawkecho",

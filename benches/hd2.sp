@@ -1,6 +1,7 @@
 hawkecho second harmonic at 200 mVpp differential output and 5 MHz
 .include $ROOT/cells/hawkecho.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/wires.spice
 .param code=16
 .param iamp=5u
 vsup vsrc 0 {vdd}

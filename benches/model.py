@@ -560,6 +560,7 @@ def transistor_deck(header, netlist, cells_file, vdd, title, control_lines):
         f".include {netlist}",
         f".include {cells_file}",
         f".include {os.path.join(ROOT, 'cells', 'hawkecho.spice')}",
+        f".include {os.path.join(ROOT, 'benches', 'wires.spice')}",
         "",
         "xdut vdd 0 in outp outn ibias vq trim cin4 cin3 cin2 cin1 cin0 qin4 qin3 qin2 qin1 qin0"
         " 0 0 0 0 0 0 0 0 0 0 0 0 dec hawkecho",

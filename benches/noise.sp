@@ -1,6 +1,7 @@
 hawkecho input current noise at code 31
 .include $ROOT/cells/hawkecho.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/wires.spice
 .param code=31
 vsup vsrc 0 {vdd}
 iin 0 in dc 0 ac 1

@@ -1,6 +1,7 @@
 hawkecho start-up of every self-biased node, supply ramped from zero in 10 us
 .include $ROOT/cells/hawkecho.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/wires.spice
 .param code=16
 vsup vsrc 0 pwl(0 0 10u {vdd})
 

@@ -28,25 +28,4 @@ xpost vdd vss vtia vref outp outn nbias ncas hawkecho_postamp
 xbias vdd vss ibias nbias ncas vrst hawkecho_bias
 xdet vdd vss outp outn vrst cmp_clk cmp_rst dec hawkecho_detector
 
-* estimated wire loads
-cwvtia vtia vss 30f
-cwvref vref vss 20f
-cwoutp outp vss 40f
-cwoutn outn vss 40f
-cwcode4 code4 vss 15f
-cwcode3 code3 vss 15f
-cwcode2 code2 vss 15f
-cwcode1 code1 vss 15f
-cwcode0 code0 vss 15f
-cwqcode4 qcode4 vss 15f
-cwqcode3 qcode3 vss 15f
-cwqcode2 qcode2 vss 15f
-cwqcode1 qcode1 vss 15f
-cwqcode0 qcode0 vss 15f
-cwclk cmp_clk vss 10f
-cwrst cmp_rst vss 10f
-cwnbias nbias vss 25f
-cwncas ncas vss 25f
-cwvrst vrst vss 25f
-cwdec dec vss 10f
 .ends hawkecho

@@ -1,0 +1,116 @@
+import glob
+import importlib.util
+import os
+import re
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+WIRES = os.path.join(ROOT, "benches", "wires.spice")
+
+
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def top_nets():
+    with open(os.path.join(ROOT, "cells", "hawkecho.spice")) as handle:
+        lines = joined_lines(handle.read())
+    ports = next(line.split()[2:] for line in lines if line.startswith(".subckt hawkecho "))
+    inner = set()
+    for line in lines:
+        if line[:1] in ("x", "X"):
+            inner.update(line.split()[1:-1])
+    return ports, inner - set(ports)
+
+
+def wire_nodes():
+    with open(WIRES) as handle:
+        return [line.split()[1] for line in handle if line[:1] in ("c", "C")]
+
+
+def instance_map(deck_text):
+    """Port of hawkecho to the bench's node, from the deck's xdut line."""
+    ports, _ = top_nets()
+    for line in joined_lines(deck_text):
+        fields = line.split()
+        if fields and fields[0] == "xdut" and fields[-1] == "hawkecho":
+            nodes = fields[1:-1]
+            assert len(nodes) == len(ports), "xdut does not match the top's ports"
+            return dict(zip(ports, nodes))
+    raise AssertionError("no xdut instance of hawkecho")
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, "benches", f"{name}.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def bench_decks(monkeypatch):
+    """Every deck that reads the wire loads, with its fixture's text where it includes one."""
+    monkeypatch.chdir(ROOT)
+    decks = {}
+    with open(os.path.join(ROOT, "benches", "fixture.spice")) as handle:
+        fixture = handle.read()
+    for path in glob.glob(os.path.join(ROOT, "benches", "*.sp")):
+        with open(path) as handle:
+            text = handle.read()
+        if "benches/wires.spice" in text:
+            decks[os.path.basename(path)] = text + (fixture if "benches/fixture.spice" in text else "")
+    chain = load("chain")
+    decks["chain.py"] = chain.deck("header", "netlist", "cells", [])
+    model = load("model")
+    decks["model.py"] = model.transistor_deck("header", "netlist", "cells", 1.8, "title", [])
+    return decks
+
+
+def test_every_wire_load_lands_on_a_net_of_the_top():
+    ports, inner = top_nets()
+    nodes = wire_nodes()
+    assert nodes, "no wire loads"
+    for node in nodes:
+        if node.startswith("xdut."):
+            assert node[5:] in inner, f"{node} is no inner net of hawkecho"
+        else:
+            assert node in ports, f"{node} is no port of hawkecho"
+
+
+def floating_ports(deck_text, loaded):
+    """Loaded ports that the deck's xdut joins to a node of another name."""
+    mapping = instance_map(deck_text)
+    return [port for port in loaded if mapping[port] != port]
+
+
+def test_benches_name_the_loaded_ports_as_the_wire_loads_do(monkeypatch):
+    loaded = [node for node in wire_nodes() if not node.startswith("xdut.")]
+    decks = bench_decks(monkeypatch)
+    assert {"ac.sp", "noise.sp", "hd2.sp", "startup.sp", "chain.py", "model.py"} <= set(decks)
+    for name, text in decks.items():
+        assert not floating_ports(text, loaded), f"{name} would leave a wire load floating"
+
+
+def test_a_renamed_port_is_caught():
+    ports, _ = top_nets()
+    nodes = ["outx" if port == "outp" else port for port in ports]
+    deck = "title\nxdut " + " ".join(nodes) + " hawkecho\n"
+    assert floating_ports(deck, ["outp", "outn", "dec"]) == ["outp"]
+    with pytest.raises(AssertionError):
+        instance_map("title\nxdut vdd 0 in hawkecho\n")
+
+
+def test_loop_deck_loads_match_the_wire_loads():
+    with open(WIRES) as handle:
+        values = {line.split()[1].replace("xdut.", ""): line.split()[3] for line in handle if line[:1] in ("c", "C")}
+    with open(os.path.join(ROOT, "benches", "loop.sp")) as handle:
+        loads = re.findall(r"^cw\w+ (\w+) 0 (\S+)$", handle.read(), re.M)
+    assert loads
+    for node, value in loads:
+        assert values[node] == value, f"loop.sp loads {node} with {value}, the top's wires with {values[node]}"
