@@ -5,7 +5,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import gdstk
 
-from devices import CUTS, cut_array, grow, label, mos, place, rect, snap, stack, stack_row, supply_ring, tap
+from devices import (CUTS, cut_array, grow, horizontal, label, mos, place, rect, snap, stack, stack_row, supply_ring,
+                     tap, vertical)
 from passives import RES_SPACE, mim, resistor
 
 RING = 3.0
@@ -57,14 +58,6 @@ def via2(cell, x, y):
 def mcons(cell, box):
     size, space = CUTS["mcon"][:2]
     cut_array(cell, "mcon", box, size, space)
-
-
-def vertical(cell, layer, x, y0, y1, width):
-    return rect(cell, layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
-
-
-def horizontal(cell, layer, y, x0, x1, width):
-    return rect(cell, layer, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
 
 
 def centre(box):
