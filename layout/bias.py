@@ -373,6 +373,7 @@ def draw_bias():
     middle = (outline[1] + outline[3]) / 2
     pins["vdd"] = ("met3", outline[0] + RING / 2, middle + 5.0)
     pins["vss"] = ("met4", outline[0] + RING / 2, middle - 5.0)
+    pins = {name: (layer, snap(x), snap(y)) for name, (layer, x, y) in pins.items()}
     for name, (layer, x, y) in pins.items():
         label(cell, layer, name, x, y)
     return cell, pins
