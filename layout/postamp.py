@@ -5,8 +5,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import gdstk
 
-from devices import (CUT_ABOVE, CUTS, METALS, cut_array, grow, horizontal, label, mos, place, rect, snap, stack,
-                     stack_row, supply_ring, tap, vertical)
+from devices import (CUT_ABOVE, CUTS, LICON, METALS, POLY_ENCLOSURE, POLY_LICON_TO_DIFF, cut_array, grow, horizontal,
+                     label, mos, place, rect, snap, stack, stack_row, supply_ring, tap, vertical)
 from passives import NPC_ENCLOSURE, PSDM_ENCLOSURE, RES_SPACE, RPM_ENCLOSURE, resistor
 
 PFET, NFET = "pfet_01v8_lvt", "nfet_01v8"
@@ -20,9 +20,12 @@ TAIL_W, TAIL_L = 10, 1
 TAIL_ROW = ["D", "T", "T", "T", "T", "P", "T", "T", "T", "T", "D"]
 ISLAND_GAP = 0.35
 
-# sinks: one diffusion, dummy | reference | cascode | cascode | reference | dummy, sharing pgate in the middle
-SINK_W = 10
+# sinks: two rows of dummy | reference | cascode | cascode | reference | dummy, each sharing pgate in the middle,
+# at the bias block's 5 um finger since the nfet model is binned by finger width
+SINK_W = 5
 SINK_ROW = [("D", 1), ("R", 1), ("C", 0.5)]
+# gap between the two rows' gate pads, which also keeps the outline where the one 10 um row had it
+SINK_CHANNEL = 0.57
 
 # loads as whole straight strips, so that each keeps the one contact resistance of its schematic device
 LOAD_WIDTH, LOAD_LENGTH = 1.41, 8.6
@@ -42,7 +45,6 @@ TRACK = 0.5
 
 # met3 tracks above the pair, from its drain bars; the output tracks are pin-wire pitch apart
 TRACKS = {"outn": 0.9, "inp": 2.1, "outp": 3.5}
-NBIAS_DROP = 1.1
 PIN_PITCH = 2.6
 
 VIA1_PAD = 0.32
@@ -189,9 +191,8 @@ def draw_tail(cell, x_right, source_bar):
     }
 
 
-def draw_sinks(cell, x_pgate, y_top):
-    """Both cascoded sinks in one diffusion, gates down; returns the points that the routing needs."""
-    left = []
+def sink_row(cell, x_pgate, y, gates_down):
+    """Two cascoded sinks in one diffusion whose top (gates down) or bottom (gates up) edge is at y."""
     offsets = []
     position = 0.0
     for role, length in SINK_ROW:
@@ -200,52 +201,75 @@ def draw_sinks(cell, x_pgate, y_top):
         position = snap(position + terminals["diff"][2] - 0.29)
     # position is now the pgate strip's left edge, relative to the row's left end
     x = snap(x_pgate - position - 0.145)
-    for role, device, terminals, offset in offsets:
-        left.append((role, place(cell, device, x + offset, y_top, terminals, x_reflection=True)))
-    right = []
-    for role, device, terminals, offset in offsets:
-        right.append((role, place(cell, device, snap(2 * x_pgate - x - offset), y_top, terminals, rotation=2)))
+    left = [(role, place(cell, device, x + offset, y, terminals, x_reflection=gates_down))
+            for role, device, terminals, offset in offsets]
+    right = [(role, place(cell, device, snap(2 * x_pgate - x - offset), y, terminals, rotation=2,
+                          x_reflection=not gates_down))
+             for role, device, terminals, offset in offsets]
+    diff = span([p["diff"] for _, p in left + right])
 
     for role, placed in left + right:
         if role == "D":
             strips = placed["strips_met1"]
             gate = placed["g"][1]
-            rect(cell, "met1", min(s[0] for s in strips), gate[1] - 0.08, max(s[2] for s in strips), y_top)
+            low, high = (gate[1] - 0.08, diff[3]) if gates_down else (diff[1], gate[3] + 0.08)
+            rect(cell, "met1", min(s[0] for s in strips), low, max(s[2] for s in strips), high)
             size, space = CUTS["mcon"][:2]
             cut_array(cell, "mcon", gate, size, space)
 
-    # ncas: the cascode gates joined under pgate's strip
+    # ncas: the cascode gates joined under pgate's strip, with the contact beside the strip because pgate
+    # crosses the channel there on met1
     cascodes = [p for role, p in left + right if role == "C"]
     a, b = sorted((p["g"][1] for p in cascodes), key=lambda box: box[0])
     gate_y = centre(a)[1]
     rect(cell, "li", a[2] - 0.05, gate_y - 0.085, b[0] + 0.05, gate_y + 0.085)
-    contact(cell, x_pgate, gate_y, "li", "met2")
+    strip = left[-1][1]["strips_met1"][1]
+    x_ncas = snap(strip[2] + 0.15 + VIA1_PAD / 2)
+    contact(cell, x_ncas, gate_y, "li", "met2")
 
     references = [p for role, p in left + right if role == "R"]
     nbias = sorted(centre(p["g"][1])[0] for p in references)
     for xr in nbias:
         contact(cell, xr, gate_y, "li", "met2")
+    return {"diff": diff, "gate_y": gate_y, "ncas": x_ncas, "nbias": nbias, "pgate": strip,
+            "dummies": (left[0][1], right[0][1])}
 
-    # pgate strip up to a via above the row
-    strip = left[-1][1]["strips_met1"][1]
+
+def draw_sinks(cell, x_pgate, y_top):
+    """Four cascoded sinks in two rows, gates facing across one channel; returns the points that the routing needs."""
+    upper = sink_row(cell, x_pgate, y_top, True)
+    reach = POLY_LICON_TO_DIFF + LICON + POLY_ENCLOSURE
+    y_bottom = snap(upper["diff"][1] - 2 * reach - SINK_CHANNEL - SINK_W)
+    lower = sink_row(cell, x_pgate, y_bottom, False)
+    channel = snap((upper["gate_y"] + lower["gate_y"]) / 2)
+    low, high = lower["gate_y"] - VIA1_PAD / 2, upper["gate_y"] + VIA1_PAD / 2
+
+    # pgate: the lower row's strip across the channel, the upper one's up to a via above the rows
+    strip = upper["pgate"]
+    rect(cell, "met1", strip[0], lower["pgate"][3] - 0.1, strip[2], strip[1] + 0.1)
     landing = snap(y_top + 0.5)
     rect(cell, "met1", strip[0], strip[3] - 0.1, strip[2], landing + VIA1_PAD / 2)
     contact(cell, x_pgate, landing, "met1", "met2")
 
-    diff = span([p["diff"] for _, p in left + right])
+    # gate contacts of both rows joined on met2, ncas over to the pgate column for its pin
+    rect(cell, "met2", x_pgate - PIN_WIRE / 2, low, upper["ncas"] + VIA1_PAD / 2, high)
+    for xr in upper["nbias"]:
+        rect(cell, "met2", xr - VIA2_PAD / 2, low, xr + VIA2_PAD / 2, high)
+
+    diff = span([upper["diff"], lower["diff"]])
     rect(cell, "nsdm", *grow(diff, 0.125))
 
     # substrate tap columns at both ends, on the dummies' sheets
-    column, column_terminals = tap("ptap", 0.6, SINK_W)
+    column, column_terminals = tap("ptap", 0.6, diff[3] - diff[1])
     ties = []
     for x_tap, side in ((diff[0] - TAP_GAP - 0.6, 0), (diff[2] + TAP_GAP, 1)):
         pad = place(cell, column, x_tap, diff[1], column_terminals)["b"][1]
-        dummy = (left if side == 0 else right)[0][1]
-        strips = dummy["strips_met1"]
+        strips = upper["dummies"][side]["strips_met1"]
         inner = min(s[0] for s in strips) + 0.1 if side == 0 else max(s[2] for s in strips) - 0.1
-        sheet = rect(cell, "met1", min(pad[0], inner), diff[1], max(pad[2], inner), diff[3])
-        ties.append((centre(pad)[0], centre(sheet)[1]))
-    return {"ncas": (x_pgate, gate_y), "nbias": nbias, "gate_y": gate_y, "pgate": (x_pgate, landing), "ties": ties}
+        rect(cell, "met1", min(pad[0], inner), diff[1], max(pad[2], inner), diff[3])
+        ties.append((centre(pad)[0], channel))
+    return {"ncas": (x_pgate, channel), "nbias": upper["nbias"], "channel": channel, "pgate": (x_pgate, landing),
+            "ties": ties}
 
 
 def draw_loads(cell, x_left, y_top):
@@ -298,10 +322,9 @@ def draw_postamp():
     track = {name: snap(pair["drain_y"] + offset) for name, offset in TRACKS.items()}
 
     # nbias: both reference gates onto a met3 bar, which the pin leaves from on the far side of ncas
-    nbias_y = snap(sinks["gate_y"] - NBIAS_DROP)
+    nbias_y = sinks["channel"]
     x_nbias = snap(sinks["ncas"][0] - PIN_PITCH)
     for xr in sinks["nbias"]:
-        vertical(cell, "met2", xr, sinks["gate_y"], nbias_y, WIRE)
         contact(cell, xr, nbias_y, "met2", "met3")
     contact(cell, x_nbias, nbias_y, "met2", "met3")
     horizontal(cell, "met3", nbias_y, x_nbias - 0.185, sinks["nbias"][-1] + 0.185, TRACK)
