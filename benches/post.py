@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 """Figures of the plain decks, from the files that each deck writes in its run folder.
 
-Usage: post.py ac|noise|hd2|loop|startup  (reads $SIGNOFF_DIR, else the current folder)
+Usage: post.py ac|noise|hd2|loop|startup|detector_offset  (reads $SIGNOFF_DIR, else the current folder)
 """
 
 import math
 import os
 import sys
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -68,7 +70,50 @@ def startup():
     print(f"settle_us = {(settled - start) * 1e6:.2f}")
 
 
-FIGURES = {"ac": ac, "noise": noise, "hd2": hd2, "loop": loop, "startup": startup}
+def crossings(time, values, level, rising):
+    above = values >= level
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    edges = [index for index in edges if above[index + 1] == rising]
+    return np.array([time[index] + (level - values[index]) / (values[index + 1] - values[index])
+                     * (time[index + 1] - time[index]) for index in edges])
+
+
+def detector_offset():
+    data = measure.read_wrdata(run_file("detector_offset.txt"))
+    names = ["time", "vdiff", "v(clk)", "v(rst)", "v(dec)"]
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise measure.MeasureError(f"detector_offset.txt lacks {', '.join(missing)}")
+    time, vdiff, clock, reset, decision = (data[name] for name in names)
+    if np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("detector_offset.txt: time is not strictly ascending")
+
+    # The input is read as the clock starts to rise, since the pair kicks millivolts back
+    # onto the pins as it decides. Each decision is read halfway between the clock's fall
+    # and the next reset.
+    supply = clock.max()
+    rises = crossings(time, clock, 0.1 * supply, True)
+    falls = crossings(time, clock, supply / 2, False)
+    resets = crossings(time, reset, supply / 2, True)
+    inputs, decisions = [], []
+    for rise in rises:
+        fall = falls[falls > rise]
+        if fall.size == 0:
+            raise measure.MeasureError(f"the clock rising at {rise * 1e6:.3f} us never falls")
+        reset_rise = resets[resets > fall[0]]
+        if reset_rise.size == 0:
+            raise measure.MeasureError(f"no reset after the decision at {rise * 1e6:.3f} us")
+        level = np.interp((fall[0] + reset_rise[0]) / 2, time, decision)
+        if 0.2 * supply < level < 0.8 * supply:
+            raise measure.MeasureError(f"dec at {level:.3f} V after the decision at {rise * 1e6:.3f} us")
+        inputs.append(np.interp(rise, time, vdiff))
+        decisions.append(1 if level > supply / 2 else 0)
+    if len(inputs) < 3:
+        raise measure.MeasureError(f"{len(inputs)} decisions in the record")
+    print(f"offset_mv = {1000 * measure.trip_point(inputs, decisions):.3f}")
+
+
+FIGURES = {"ac": ac, "noise": noise, "hd2": hd2, "loop": loop, "startup": startup, "detector_offset": detector_offset}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in FIGURES:

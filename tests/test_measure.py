@@ -243,3 +243,51 @@ def test_band_below_fails_when_the_inside_point_misses():
         measure.band_below(frequency[::-1], np.full_like(frequency, 0.01), -20, 1e6)
     with pytest.raises(measure.MeasureError):
         measure.band_below(frequency, np.full(frequency.size - 1, 0.01), -20, 1e6)
+
+
+# comparator trip point
+
+def staircase(threshold, first=-6e-3, step=0.25e-3, count=49):
+    inputs = first + step * np.arange(count)
+    return inputs, (inputs > threshold).astype(int)
+
+
+def test_trip_point_halfway_between_steps():
+    # decisions turn high between 0.75 and 1.0 mV, so a doubled, negated or shifted answer misses
+    inputs, decisions = staircase(0.8e-3)
+    assert measure.trip_point(inputs, decisions) == pytest.approx(0.875e-3, abs=1e-9)
+    inputs, decisions = staircase(-2.1e-3)
+    assert measure.trip_point(inputs, decisions) == pytest.approx(-2.125e-3, abs=1e-9)
+
+
+def test_trip_point_on_uneven_steps_and_booleans():
+    inputs = np.array([-3.0, -1.0, -0.4, 0.2, 0.5, 2.0]) * 1e-3
+    assert measure.trip_point(inputs, inputs > 0) == pytest.approx(-0.1e-3, abs=1e-9)
+
+
+def test_trip_point_refuses_a_falling_decision():
+    inputs, decisions = staircase(0.8e-3)
+    with pytest.raises(MeasureError):
+        measure.trip_point(inputs, 1 - decisions)
+
+
+def test_trip_point_needs_exactly_one_change():
+    inputs, decisions = staircase(0.8e-3)
+    with pytest.raises(MeasureError):
+        measure.trip_point(inputs, np.zeros(inputs.size))
+    with pytest.raises(MeasureError):
+        measure.trip_point(inputs, np.ones(inputs.size))
+    chatter = decisions.copy()
+    chatter[30] = 0
+    with pytest.raises(MeasureError):
+        measure.trip_point(inputs, chatter)
+
+
+def test_trip_point_rejects_bad_input():
+    inputs, decisions = staircase(0.8e-3)
+    with pytest.raises(MeasureError):
+        measure.trip_point(inputs[::-1], decisions)
+    with pytest.raises(MeasureError):
+        measure.trip_point(inputs, decisions * 1.8)
+    with pytest.raises(MeasureError):
+        measure.trip_point(inputs[:-1], decisions)

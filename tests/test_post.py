@@ -68,3 +68,63 @@ def test_startup_unsettled_node_fails(tmp_path):
     result = run_post("startup", tmp_path)
     assert result.returncode != 0
     assert "settle_us" not in result.stdout
+
+
+def write_detector(folder, threshold, first=-3e-3, step=0.5e-3, count=13, supply=1.8, fraction=None):
+    """Waveforms in the bench's timing: reset over 0 to 187.5 ns of each microsecond, the step
+    from 250 to 750 ns, the clock over 687.5 to 750 ns, and a kick on the pins as the pair decides.
+    dec holds each decision until 20 ns into the next reset; fraction(period) overrides its level."""
+    time = np.arange(0, count * 1e-6 + 100e-9, 0.5e-9)
+    phase = np.mod(time, 1e-6)
+    period = np.floor(time / 1e-6)
+    window = (phase >= 250e-9) & (phase < 750e-9)
+    vdiff = np.where(window, first + step * period, 0.0)
+    vdiff = np.where((phase >= 688e-9) & (phase < 700e-9), vdiff - 5e-3, vdiff)
+    clock = np.where((phase >= 687.5e-9) & (phase < 750e-9), supply, 0.0)
+    reset = np.where(phase < 187.5e-9, supply, 0.0)
+    if fraction is None:
+        fraction = lambda index: (first + step * index > threshold).astype(float)  # noqa: E731
+    level = np.where(phase >= 690e-9, fraction(period), np.where(phase < 20e-9, fraction(period - 1), 0.0))
+    rows = np.column_stack([time, vdiff, clock, reset, supply * level])
+    np.savetxt(folder / "detector_offset.txt", rows, header="time vdiff v(clk) v(rst) v(dec)", comments="")
+
+
+def test_detector_offset_between_two_steps(tmp_path):
+    # high from 1.5 mV up, low at 1.0 mV: the trip point is 1.25 mV, read before the kick
+    write_detector(tmp_path, 1.2e-3)
+    result = run_post("detector_offset", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "offset_mv") == pytest.approx(1.25, abs=1e-3)
+
+
+def test_detector_offset_negative(tmp_path):
+    write_detector(tmp_path, -1.7e-3)
+    result = run_post("detector_offset", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "offset_mv") == pytest.approx(-1.75, abs=1e-3)
+
+
+def test_detector_offset_without_a_change_fails(tmp_path):
+    write_detector(tmp_path, 10e-3)
+    result = run_post("detector_offset", tmp_path)
+    assert result.returncode != 0
+    assert "offset_mv" not in result.stdout
+
+
+def test_detector_offset_metastable_dec_fails(tmp_path):
+    write_detector(tmp_path, 0.0, fraction=lambda period: np.where(period == 7, 0.5, (period > 6).astype(float)))
+    result = run_post("detector_offset", tmp_path)
+    assert result.returncode != 0
+    assert "offset_mv" not in result.stdout
+
+
+def test_detector_offset_missing_or_garbled_file_fails(tmp_path):
+    result = run_post("detector_offset", tmp_path)
+    assert result.returncode != 0
+    assert "offset_mv" not in result.stdout
+    garbled = os.path.join(ROOT, "tests", "cases", "detector_offset_garbled.txt")
+    with open(garbled) as source, open(tmp_path / "detector_offset.txt", "w") as target:
+        target.write(source.read())
+    result = run_post("detector_offset", tmp_path)
+    assert result.returncode != 0
+    assert "offset_mv" not in result.stdout

@@ -1,5 +1,5 @@
 """Measurements on ngspice results: tone amplitude, -3 dB point, phase margin,
-settling time, band-averaged noise and time averages.
+settling time, band-averaged noise, time averages and a comparator's trip point.
 
 Every function raises MeasureError when its input is missing, malformed or does
 not contain what is asked for, so that a bench never prints a default figure.
@@ -236,3 +236,24 @@ def band_below(frequency, response, limit_db, inside):
     low, low_reached = crossing(position, -1)
     high, high_reached = crossing(position, +1)
     return low, high, low_reached, high_reached
+
+
+def trip_point(inputs, decisions):
+    """Input at which a comparator's decision changes from 0 to 1, for inputs in ascending order.
+
+    The decision must change exactly once, and from 0 to 1. The point lies halfway between
+    the last input decided 0 and the first decided 1.
+    """
+    inputs, decisions = _vectors(inputs, decisions)
+    _ascending(inputs, "input")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise MeasureError("decisions must be 0 or 1")
+    changes = np.nonzero(np.diff(decisions))[0]
+    if changes.size == 0:
+        raise MeasureError(f"the decision stays {int(decisions[0])} over the whole sweep")
+    if changes.size > 1:
+        raise MeasureError(f"the decision changes {changes.size} times")
+    index = changes[0]
+    if decisions[index] != 0:
+        raise MeasureError("the decision falls as the input rises")
+    return float((inputs[index] + inputs[index + 1]) / 2)
