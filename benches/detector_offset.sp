@@ -13,7 +13,7 @@ iib vdd ibias 10u
 rib vdd ibias 10meg
 
 * post-amplifier outputs and the ADC load
-* the step of period k is first + k step; floor() moves only while the window is shut
+* period k steps by first + k step, and floor() moves only while the window is shut
 vwindow window 0 pulse(0 1 249.5n 1n 1n 499n 1u)
 bsrcp srcp 0 v = {cm} + 0.5 * v(window) * ({first} + {step} * floor(time / 1u))
 bsrcn srcn 0 v = {cm} - 0.5 * v(window) * ({first} + {step} * floor(time / 1u))
@@ -31,6 +31,8 @@ rclk clkq clk 100
 
 .control
 set num_threads=1
+* the default reltol of 1e-3 flips decisions within about a millivolt of the trip point
+option reltol=1e-4
 set wr_singlescale
 set wr_vecnames
 save inp inn clk rst dec
