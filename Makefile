@@ -1,11 +1,12 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 NGSPICE ?= ngspice
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all requirements gmid logic layout model chain drift plots test pytest signoff clean
+.PHONY: all requirements gmid logic layout wires model chain drift plots test pytest signoff clean
 
 all: requirements gmid logic layout model
 
@@ -29,11 +30,31 @@ build/logic/hawkecho_logic.so: rtl/hawkecho_logic.v rtl/trim_engine.sv
 	cd build/logic && $(NGSPICE) -b $(VLNGGEN) ../../rtl/hawkecho_logic.v ../../rtl/trim_engine.sv
 	test -f $@
 
-layout: build/gds/hawkecho_core.gds
+BLOCKS := core postamp bias detector
+GDS := $(foreach block,$(BLOCKS),build/gds/hawkecho_$(block).gds)
 
-build/gds/hawkecho_core.gds: $(wildcard layout/*.py) build/.requirements
+layout: $(GDS) build/gds/hawkecho.gds build/lef/hawkecho.lef
+
+build/gds/hawkecho_%.gds: layout/%.py layout/devices.py layout/passives.py build/.requirements
 	mkdir -p build/gds
-	$(PYTHON) layout/core.py $@
+	$(PYTHON) $< $@
+
+build/gds/hawkecho_core.gds: layout/frontend.py layout/injector_array.py layout/quadrature.py
+
+build/gds/hawkecho.gds: layout/hawkecho.py $(wildcard layout/*.py) build/.requirements
+	mkdir -p build/gds
+	$(PYTHON) layout/hawkecho.py $@
+
+# Magic writes the abstract from the GDS: every pin's wire as its port, the rest as obstruction
+build/lef/hawkecho.lef: build/gds/hawkecho.gds tools/lef.tcl
+	mkdir -p build/lef
+	GDS=$< LEF=$@ CELL=hawkecho magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc tools/lef.tcl > build/lef/magic.log 2>&1 || { tail -20 build/lef/magic.log; exit 1; }
+	test -s $@
+
+# the top's wire loads for the benches, from the macro's extraction less the blocks' own (committed)
+wires: layout
+	for config in core postamp bias detector macro; do signoff extract signoff/$$config.toml || exit 1; done
+	$(PYTHON) tools/wires.py build/extracted/hawkecho.spice build/extracted benches/wires.spice
 
 model: build/model/hawkecho.osdi
 

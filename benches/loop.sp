@@ -12,15 +12,15 @@ itiaprobe 0 in dc 0 ac 0
 vrepprobe rin repfb dc 0 ac 0
 irepprobe 0 rin dc 0 ac 0
 
-* transducer, post-amplifier, detector in reset and adc loads
+* transducer, post-amplifier, detector in reset, the top's wire loads as benches/wires.spice gives them, adc loads
 ctrans in 0 5p
 xpost vdd 0 vtia vref outp outn nbias ncas hawkecho_postamp
 xbias vdd 0 ibias nbias ncas vrst hawkecho_bias
 xdet vdd 0 outp outn vrst 0 vdd dec hawkecho_detector
-cwvtia vtia 0 30f
-cwvref vref 0 20f
-cwoutp outp 0 40f
-cwoutn outn 0 40f
+cwvtia vtia 0 8.4f
+cwvref vref 0 5.2f
+cwoutp outp 0 28.6f
+cwoutn outn 0 29.0f
 cloadp outp 0 1p
 cloadn outn 0 1p
 

@@ -4,25 +4,45 @@ import subprocess
 import sys
 
 import gdstk
+import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def core_ports():
-    with open(os.path.join(ROOT, "cells", "core.spice")) as handle:
-        match = re.search(r"^\.subckt\s+hawkecho_core\s+(.*)$", handle.read(), re.M)
+BLOCKS = {
+    "hawkecho_core": ("core.py", "core.spice"),
+    "hawkecho_postamp": ("postamp.py", "postamp.spice"),
+    "hawkecho_bias": ("bias.py", "bias.spice"),
+    "hawkecho_detector": ("detector.py", "detector.spice"),
+    "hawkecho": ("hawkecho.py", "hawkecho.spice"),
+}
+
+
+def ports(cell, schematic):
+    with open(os.path.join(ROOT, "cells", schematic)) as handle:
+        text = re.sub(r"\n\+", " ", handle.read())
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M)
     return match.group(1).split()
 
 
-def test_core_pins_labelled_in_the_top_cell(tmp_path):
-    gds = tmp_path / "hawkecho_core.gds"
-    subprocess.run([sys.executable, os.path.join(ROOT, "layout", "core.py"), str(gds)], check=True, cwd=ROOT)
+@pytest.mark.parametrize("cell", list(BLOCKS))
+def test_every_port_labelled_in_the_top_cell(cell, tmp_path):
+    script, schematic = BLOCKS[cell]
+    gds = tmp_path / f"{cell}.gds"
+    subprocess.run([sys.executable, os.path.join(ROOT, "layout", script), str(gds)], check=True, cwd=ROOT)
     library = gdstk.read_gds(str(gds))
     tops = library.top_level()
-    assert [cell.name for cell in tops] == ["hawkecho_core"]
+    assert [top.name for top in tops] == [cell]
     labels = {label.text for label in tops[0].labels}
-    missing = [port for port in core_ports() if port not in labels]
-    assert not missing, f"pins without a label in hawkecho_core: {missing}"
+    missing = [port for port in ports(cell, schematic) if port not in labels]
+    assert not missing, f"pins without a label in {cell}: {missing}"
+
+
+def test_cell_names_unique_across_the_macro(tmp_path):
+    gds = tmp_path / "hawkecho.gds"
+    subprocess.run([sys.executable, os.path.join(ROOT, "layout", "hawkecho.py"), str(gds)], check=True, cwd=ROOT)
+    names = [cell.name for cell in gdstk.read_gds(str(gds)).cells]
+    assert len(names) == len(set(names))
 
 
 def quadrature_plan():

@@ -114,3 +114,74 @@ def test_loop_deck_loads_match_the_wire_loads():
     assert loads
     for node, value in loads:
         assert values[node] == value, f"loop.sp loads {node} with {value}, the top's wires with {values[node]}"
+
+
+def wires_tool():
+    spec = importlib.util.spec_from_file_location("wires", os.path.join(ROOT, "tools", "wires.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_capacitances_count_coupling_on_both_nets_and_skip_self():
+    wires = wires_tool()
+    totals = wires.capacitances(os.path.join(ROOT, "tests", "cases", "wires_block.spice"))
+    assert totals["inp"] == pytest.approx(3e-15)
+    assert totals["inn"] == pytest.approx(1e-15)
+    assert totals["outp"] == pytest.approx(5e-15)
+    assert totals["vss"] == pytest.approx(7e-15)
+
+
+@pytest.mark.parametrize("name", ["wires_garbled.spice", "no_such_file.spice"])
+def test_capacitances_refuse_a_bad_netlist(name):
+    wires = wires_tool()
+    with pytest.raises(wires.WiresError):
+        wires.capacitances(os.path.join(ROOT, "tests", "cases", name))
+
+
+def synthetic_extractions(wires, folder, wire_farads, leaf_farads):
+    """A macro netlist and one extraction a block, each net loaded with the given capacitances."""
+    ports, inner, blocks = wires.top_instances()
+    leaf_on_net = {}
+    for block, nets in blocks.items():
+        block_port_names = [f"p{index}" for index in range(len(nets))]
+        lines = [f".subckt {block} " + " ".join(block_port_names)]
+        for index, (port, net) in enumerate(zip(block_port_names, nets)):
+            lines.append(f"Cw{index} {port} vss {leaf_farads:g}")
+            leaf_on_net[net] = leaf_on_net.get(net, 0.0) + leaf_farads
+        (folder / f"{block}.spice").write_text("\n".join(lines + [".ends"]) + "\n")
+    lines = [".subckt hawkecho " + " ".join(ports)]
+    for index, net in enumerate(inner + list(wires.BENCH_PORTS)):
+        lines.append(f"Cw{index} {net} vss {wire_farads + leaf_on_net.get(net, 0.0):g}")
+    macro = folder / "hawkecho.spice"
+    macro.write_text("\n".join(lines + [".ends"]) + "\n")
+    return macro
+
+
+def test_wire_loads_are_the_macro_less_the_blocks(tmp_path):
+    wires = wires_tool()
+    macro = synthetic_extractions(wires, tmp_path, 7e-15, 3e-15)
+    loads = wires.wire_loads(str(macro), str(tmp_path))
+    assert set(loads) >= {"vtia", "vref", "nbias", "in", "outp"}
+    for net, value in loads.items():
+        assert value == pytest.approx(7e-15), net
+    out = tmp_path / "wires.spice"
+    wires.write(loads, str(out))
+    text = out.read_text()
+    assert "cwvtia xdut.vtia 0 7.0f" in text
+    assert "cwoutp outp 0 7.0f" in text
+
+
+def test_wire_loads_refuse_blocks_larger_than_the_macro(tmp_path):
+    wires = wires_tool()
+    macro = synthetic_extractions(wires, tmp_path, -1e-15, 3e-15)
+    with pytest.raises(wires.WiresError):
+        wires.wire_loads(str(macro), str(tmp_path))
+
+
+def test_wire_loads_refuse_a_missing_block(tmp_path):
+    wires = wires_tool()
+    macro = synthetic_extractions(wires, tmp_path, 7e-15, 3e-15)
+    (tmp_path / "hawkecho_bias.spice").unlink()
+    with pytest.raises(wires.WiresError):
+        wires.wire_loads(str(macro), str(tmp_path))

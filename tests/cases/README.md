@@ -9,3 +9,5 @@ Inputs that the tests read. Each was written for this project, by hand or by one
 | logic_cosim_order.cir | a d_cosim deck that checks the bit order of the engine's ports |
 | flow_*.log | OpenROAD routing and OpenSTA reports in the shapes the flow bench reads, clean, failing and cut short |
 | wrdata_*.txt | ngspice wrdata files, one with a known response and one garbled |
+| detector_offset_garbled.txt | a detector offset record cut short, for the trip-point finder of tools/measure.py |
+| wires_block.spice, wires_garbled.spice | a block's extraction in the shape Magic writes it, whole and with a capacitor line cut short, for tools/wires.py |
