@@ -74,7 +74,8 @@ RUN := build/signoff/hawkecho/spec
 plots:
 	test -f $(RUN)/values.csv || { echo "plots: run make signoff first" >&2; exit 1; }
 	$(PYTHON) tools/plots.py doc/plots $(RUN)
-	$(KLAYOUT_PYTHON) tools/layout_png.py build/gds/hawkecho_core.gds doc/plots/layout.png
+	$(KLAYOUT_PYTHON) tools/layout_png.py build/gds/hawkecho.gds doc/plots/layout.png
+	$(KLAYOUT_PYTHON) tools/layout_png.py build/gds/hawkecho.gds doc/plots/layout_blocks.png 1120 0 1325 239
 	$(PYTHON) tools/datasheet.py $(RUN) doc/results.md signoff/hawkecho.limits.toml signoff/hawkecho.toml
 
 pytest: requirements

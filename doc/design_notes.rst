@@ -439,3 +439,145 @@ figures at tt and at the five samples as the corner run, echo-to-ripple ratios
 within 0.01 dB of it. The search at tt then took 11,500 steps, and the bench
 at tt 8.5 minutes with the five samples beside it (15 minutes in the corner
 run before).
+
+Layout of the blocks and the macro
+----------------------------------
+
+layout/postamp.py, layout/bias.py and layout/detector.py draw the three other
+analog blocks from the same primitives as the core, each inside a 3 um ring of
+vdd on met3 with vss on met4 over it and with every pin on met2 at its edge.
+Each has a configuration of kind analog (signoff/postamp.toml, bias.toml and
+detector.toml) with one row on the block alone. layout/hawkecho.py then places
+the core, the three blocks in a column beside the core's input end and one row
+of kit cells over it, and joins them with met1 across and met2 along, so that
+the supply straps on met3 and met4 cross any signal. Each failure below was
+met with ``signoff extract`` or ``signoff run`` on the configuration named.
+
+The drawing slips were these. In the post-amplifier, the met4 strap from each
+sink's tap stack started 0.18 um short of the stack's pad, and LVS reported an
+untied substrate; the strap now starts at the stack's centre. In the bias
+block, two via2 cuts landed 0.29 um apart on one met3 track, a track then held
+a single via under met3's minimum area, and a via pad centred on a source bar
+left a 0.015 um slot of met1; the stub, track length and pad were moved. In
+the detector, met1 stubs stopped at the diffusion edge, short of the strips'
+met1 (LVS), the cross-quad's 0.6 um gaps left its n-implants 0.35 um apart
+(nsdm.1), and a dummy's met1 met its mcons with no enclosure (met1.4).
+
+The post-amplifier's tail mirror crossed the model's width bins
+---------------------------------------------------------------
+
+The bias block draws its reference nfet and cascode, w=10, as two 5 um
+fingers, for interleaving, while the post-amplifier's sinks that copy them
+were drawn as single 10 um fingers. The kit's nfet model is binned by finger
+width, so the copy was no longer 1:1: the post-amplifier's supply current,
+which the bias_tail row of signoff/bias.toml holds between 160 and 200 uA, was
+194.5 uA on the extraction at tt against 182.7 uA on the schematic
+(``signoff run signoff/bias.toml``, 4 uA from the limit at ff_hot). A
+schematic with only the reference split into 5 um fingers gave the same
+194.5 uA. The post-amplifier's sinks are now four cascoded stacks of 5 um, and
+both schematics write each device finger by finger as drawn. The current is
+182.7 uA at tt on the extraction and on the schematic, 176.4 uA at ss_cold and
+189.7 uA at ff_hot (same run).
+
+Systematic offset of the drawn detector
+---------------------------------------
+
+The first extraction of the detector shifted every mismatch sample's offset by
+about +2.5 mV (``signoff sim signoff/detector.toml detector_offset``). The
+routing coupled the two sides unequally: the clock track ran closer to setb
+than to resetb (1.49 against 0.86 fF), the reset track ran 19 um along gaten's
+coupling plate and 4 um along gatep's (0.84 against 0.27 fF), gaten's track
+lay beside vrst's, and the tail's drain jog ran beside resetb. The clock now
+runs over the pfets, the reset track is symmetric and leaves sideways, the
+quad moved 1 um away from vrst, and the tail is two fingers with its drain on
+the centre line. The offset without mismatch is now +0.375 mV at all three
+corners, against -0.125 mV on the schematic (the bench's step is 0.25 mV),
+and the sigma of five samples 0.895 mV at tt. The reset track still couples
+0.57 fF to gaten and 0.33 fF to gatep.
+
+On the extraction, ngspice's default reltol of 1e-3 let decisions within
+about 1 mV of the trip point flip, so dec changed three times in one staircase
+and the trip-point finder refused the run. The offset deck sets reltol to
+1e-4.
+
+The macro's detector landed off its outline
+-------------------------------------------
+
+The first LVS of the macro (``signoff extract signoff/macro.toml``) found
+vdd, vss, outp, outn, ibias and dec on one net. layout/hawkecho.py placed
+each block by its width and height as though its outline began at the cell's
+origin, which holds for the core, the post-amplifier and the bias but not for
+the detector, whose cell origin lies on its centre line. Turned a quarter turn,
+the detector landed 9.4 um and 29 um off its place, across its own straps. Each block is
+now placed by its bounding box, and the macro matched at the next run.
+
+The planted load fault escaped once the post-amplifier was drawn
+----------------------------------------------------------------
+
+The planted fault postamp_load_decade_short shortened the post-amplifier's
+loads in cells/postamp.spice alone. Once signoff/hawkecho.toml listed the
+post-amplifier's layout, every row simulated its extraction, so the patch
+changed nothing that was simulated and the faults check reported that no
+transimpedance item failed (``signoff run signoff/hawkecho.toml``). The patch
+now shortens the loads in layout/postamp.py as well, and the fault rebuilds
+the layout, as a designer's slip in the sizing would reach both: on a copy
+with the patch, the transimpedance at tt is 73.39 dBOhm against 80 (``signoff
+sim signoff/hawkecho.toml ac --corner tt``).
+
+Figures that moved when the blocks were drawn
+---------------------------------------------
+
+With every block simulated from its extraction and the top's wire loads taken
+from the macro (``signoff run signoff/hawkecho.toml`` on e7ce872, against the
+run on 8f63d93 with the core alone drawn), every row still holds, and these
+figures moved by more than a tenth of their margin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+     - Limit
+   * - psr, ff_hot
+     - -31.1 dB
+     - -27.3 dB
+     - -20 dB
+   * - shipped_code_drift, ff_hot
+     - 1 code
+     - 2 codes
+     - 2 codes
+   * - psr_band, ff_hot
+     - -23.0 dB
+     - -22.2 dB
+     - -20 dB
+   * - Echo-to-ripple ratio, ff_hot
+     - 40.2 dB
+     - 36.3 dB
+     - 25 dB
+   * - Output offset, mean ± 3 sigma of five samples at tt
+     - -19.0 to +18.8 mV
+     - -33.4 to +27.3 mV
+     - none
+
+The first three have one cause: the in-phase search at 27 C at ff now ends
+on code 17 where it ended on 18, while the sweep's minimum is 17 at ff_cold
+and 19 at ff_hot, so the 27 C null lies between 17 and 18 and the search's
+rounding decides it. The part shipped with 17 is left two codes from its null
+at 85 C. Between the two runs the detector, post-amplifier and bias changed
+from schematics with estimated loads to their extractions and the top's wire
+loads changed with them; which of these moved the search was not isolated by
+a run. The detector's own offset without mismatch moved by +0.5 mV on its
+extraction (+0.375 against -0.125 mV, signoff/detector.toml), a fifth of a
+code at its pair, which is enough where the null lies so near a code's edge.
+Since the nulls at 0 and 85 C lie two codes apart at ff, any code from 17 to
+19 found at 27 C keeps the drift row at two codes or less, so the row holds
+whichever way the search rounds; no change was made.
+
+The offset's spread grew with the same change of netlists. The five samples
+draw each device's mismatch independently, and the drawn blocks have other
+devices than their schematics had (the post-amplifier's pair as sixteen
+12 um fingers, the tail's sinks as four stacks of 5 um); with five samples
+the spread's estimate is itself uncertain by about a third, and the offset
+has no limit. The second harmonic, which follows it, stays within its row on
+the five samples at ff_hot (-45.9 dBc against -40).

@@ -263,7 +263,8 @@ Review of the landed channel
 
 The channel as landed, with every row met on the extracted core, was reviewed
 against the specification's echo band. Cases Q1 to Q4, Q6 and Q7 bear on the
-channel; Q5 bears on the macro, which is not drawn yet. Unless a line says
+channel; Q5 bears on the macro, and its result comes from ``signoff run
+signoff/macro.toml``. Unless a line says
 otherwise, the results come from ``signoff run signoff/hawkecho.toml`` with
 the quadrature trim in, on the core's extraction, on the tree committed as
 8f63d93 (doc/results.md).
@@ -333,6 +334,23 @@ the quadrature trim in, on the core's extraction, on the tree committed as
      - psr_band at ff_hot -23.02 dB, where the code as found gave -19.12 dB
        in the corner run before the centring; quad_search at most one code at
        every corner and sample, met (two codes).
+   * - Q5
+     - The macro as planned fails LVS and DRC: cells/hawkecho.spice, the
+       macro's LVS schematic, held 15 ideal wire-load capacitors, and the
+       kit's hd cells carry no well taps, so their n-wells extract as
+       floating nets and the row rule fails.
+     - medium-high
+     - The wire loads moved to benches/wires.spice, which only the benches
+       of the top read, and are now set from the macro's extraction less
+       each block's own (tools/wires.py, ``make wires``); a test checks that
+       every load lands on a net of the top. The kit cells sit in one row with
+       a sky130_fd_sc_hd__tapvpwrvgnd_1 at each end and between groups of
+       three or four cells.
+     - signoff/macro.toml: DRC clean in KLayout and Magic, LVS matched against
+       cells/hawkecho.spice, the leaf schematics and the kit's cells, the LEF
+       check passed, and macro_transimpedance 85.81 dBOhm at tt, 88.02 at
+       ss_cold and 82.92 at ff_hot on the whole extraction (at least 80),
+       SIGNOFF PASS.
    * - Q6
      - A model with Cq = Cq0 + qcode·dCq alone has the wrong slope or a
        total capacitance that swings with qcode.

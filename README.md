@@ -19,18 +19,20 @@ A plain inverter passes supply ripple to its output by k = gmp/(gmn + gmp). hawk
                            └──────────────── dec ◄──────────────────────────────────────────┘
 ```
 
-| Block | Cell | File |
-|---|---|---|
-| TIA: inverter of 8 nfet_01v8_lvt and 12 pfet_01v8 fingers, Rf, the fixed Cq0 | hawkecho_tia | cells/tia.spice |
-| Quadrature array: 31 MIM units in binary groups and a half unit, each with its plate driver | hawkecho_quadrature | cells/quadrature.spice |
-| Injector: two 13-finger fixed parts, 5 binary bits, half-LSB unit, sinks, steering, code buffers, sink bias, dump holder | hawkecho_injector | cells/injector.spice |
-| Replica: quarter-scale inverter, 4·Rf, injector at a quarter of the current, 28 kHz low-pass | hawkecho_replica | cells/replica.spice |
-| Core, drawn by layout/core.py | hawkecho_core | cells/core.spice |
-| Post-amplifier | hawkecho_postamp | cells/postamp.spice |
-| Bias | hawkecho_bias | cells/bias.spice |
-| Detector | hawkecho_detector | cells/detector.spice |
-| Top, with the kit's mux2, inv, or2 and and2 cells where logic meets analog | hawkecho | cells/hawkecho.spice |
-| Trim engine and its d_cosim wrapper | trim_engine | rtl/trim_engine.sv, rtl/hawkecho_logic.v |
+| Block | Cell | Schematic | Layout |
+|---|---|---|---|
+| TIA: inverter of 8 nfet_01v8_lvt and 12 pfet_01v8 fingers, Rf, the fixed Cq0 | hawkecho_tia | cells/tia.spice | layout/frontend.py |
+| Quadrature array: 31 MIM units in binary groups and a half unit, each with its plate driver | hawkecho_quadrature | cells/quadrature.spice | layout/quadrature.py |
+| Injector: two 13-finger fixed parts, 5 binary bits, half-LSB unit, sinks, steering, code buffers, sink bias, dump holder | hawkecho_injector | cells/injector.spice | layout/injector_array.py |
+| Replica: quarter-scale inverter, 4·Rf, injector at a quarter of the current, 28 kHz low-pass | hawkecho_replica | cells/replica.spice | layout/frontend.py, layout/injector_array.py |
+| Core: TIA, injector, quadrature array and replica | hawkecho_core | cells/core.spice | layout/core.py |
+| Post-amplifier: ABBA pfet_01v8_lvt pair, res_high_po loads, tail of eight copies | hawkecho_postamp | cells/postamp.spice | layout/postamp.py |
+| Bias: cascoded nfet mirror from ibias, bias-line filters, detector reset level | hawkecho_bias | cells/bias.spice | layout/bias.py |
+| Detector: coupling MIMs with reset switches, StrongARM with a cross-quad pair, NAND latch | hawkecho_detector | cells/detector.spice | layout/detector.py |
+| Top: the blocks and the kit's mux2, inv, or2 and and2 cells where logic meets analog | hawkecho | cells/hawkecho.spice | layout/hawkecho.py |
+| Trim engine and its d_cosim wrapper | trim_engine | rtl/trim_engine.sv, rtl/hawkecho_logic.v | flow/ (OpenROAD) |
+
+The channel ships as one hard macro, hawkecho (build/gds/hawkecho.gds with its LEF, build/lef/hawkecho.lef), that holds every analog block and the kit cells of the top. The trim engine stays a separate digital block, so that several channels can share one engine; the macro's eng_* pins take its codes and detector controls, and dec returns the decision.
 
 ## Key parameters
 
@@ -70,12 +72,13 @@ make chain        # installs the Python packages, builds the gm/ID tables, the e
 bash .ci/run      # installs make and g++ where missing, then runs `make test`: the Python packages, the builds, pytest and signoff on every configuration
 ```
 
-The project needs ngspice 45 with XSPICE d_cosim and its vlnggen script, OpenVAF, Verilator, Icarus Verilog, Magic, netgen and KLayout (which signoff runs on the drawn core), Yosys, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME, the sky130A kit under $PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command that judges every row of the specification from signoff/hawkecho.toml (with signoff/core.toml for the drawn core and signoff/crossings.toml for the crossings). Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. Rows not yet met are listed in signoff/pending, which is empty at present.
+The project needs ngspice 45 with XSPICE d_cosim and its vlnggen script, OpenVAF, Verilator, Icarus Verilog, Magic, netgen and KLayout (which signoff runs on the drawn blocks and the macro; make runs Magic to write the LEF), Yosys, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME, the sky130A kit under $PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command that judges every row of the specification from signoff/hawkecho.toml (with signoff/core.toml, postamp.toml, bias.toml and detector.toml for the drawn blocks, signoff/macro.toml for the macro and signoff/crossings.toml for the crossings). Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. Rows not yet met are listed in signoff/pending, which is empty at present.
 
 | Target | What it does |
 |---|---|
-| make | the Python packages of requirements.txt (once), gm/ID tables (tools/gmid.py) into build/gmid, engine library into build/logic, the core's GDS into build/gds, the compiled model into build/model |
-| make layout | the core's GDS alone |
+| make | the Python packages of requirements.txt (once), gm/ID tables (tools/gmid.py) into build/gmid, engine library into build/logic, every block's GDS and the macro's GDS into build/gds and its LEF into build/lef, the compiled model into build/model |
+| make layout | the GDS of each block and of the macro, and the macro's LEF (Magic) |
+| make wires | extracts every block and the macro with `signoff extract` and writes the top's wire loads into benches/wires.spice (tools/wires.py), which is committed and read by every bench of the top |
 | make chain | the chain bench at tt, without mismatch samples |
 | make drift | both codes found at 27 C, the quadrature code plus the tester's two, applied from 0 to 85 C at each process, on the model, into doc/drift.md (about 20 CPU-minutes, not part of CI) |
 | make test | pytest, then `signoff run` on each configuration in signoff/ |
@@ -89,9 +92,9 @@ The project needs ngspice 45 with XSPICE d_cosim and its vlnggen script, OpenVAF
 | rtl/ | trim engine and its d_cosim wrapper |
 | model/ | Verilog-A model of the channel, fitted by benches/model.py |
 | flow/ | OpenROAD-flow-scripts configuration of the trim engine on sky130hd, its timing script and the flow bench |
-| layout/ | gdstk script of the core and its parts (devices, passives, front end, injector array) |
-| benches/ | plain decks (ac, noise, hd2, loop, startup, core_ac), the shared fixtures and levels, the chain, saturation, model and logic benches and the figures script |
-| tools/ | gm/ID tables, measurements (DFT, crossings, phase margin, settling, band noise), plots, the layout picture, the results table, the drift record |
+| layout/ | gdstk scripts of each block and of the macro, on shared primitives (devices, passives) |
+| benches/ | plain decks (ac, noise, hd2, loop, startup, and each drawn block's own: core_ac, postamp_ac, bias_tail, detector_offset, macro_ac), the shared fixtures, levels and the top's wire loads, the chain, saturation, model and logic benches and the figures script |
+| tools/ | gm/ID tables, measurements (DFT, crossings, phase margin, settling, band noise, the detector's trip point), plots, the layout pictures, the macro's LEF script, the top's wire loads, the results table, the drift record |
 | tests/ | pytest tests, their cases, the engine's SystemVerilog testbenches (tests/logic), and the planted faults |
-| signoff/ | configurations (the channel, the drawn core, the crossings), the locked limits copy, pending |
+| signoff/ | configurations (the channel, each drawn block, the macro, the crossings), the locked limits copy, pending |
 | doc/ | datasheet, design review, design notes, crossings, drift record, results, plots |

@@ -2,27 +2,39 @@
 
 hawkecho is one receive channel of a wearable ultrasound patch on SKY130. A shunt-feedback inverter TIA converts the transducer current to a voltage, and a resistively loaded pfet pair drives the ADC with a gain of 2 against a reference from a quarter-scale replica. Supply ripple is cancelled by two trimmed paths from the supply into the TIA input: a 5-bit binary array of degenerated current units for the in-phase part, and a fixed MIM capacitor Cq0 with a 5-bit binary array of MIM units whose bottom plates are driven to vdd or vss for the quadrature part. Both codes are found once at production test by an AC-coupled StrongARM detector and a successive-approximation trim engine, the in-phase code on supply steps and the quadrature code on the ramps between them. The channel draws 0.81 mA from 1.8 V and needs no clock outside trim.
 
-The drawn macro is the core (TIA, both arrays and the replica), 240,600 um² as signoff reports it (`signoff run signoff/core.toml`). The post-amplifier, bias and detector are delivered as SPICE subcircuits on the kit's devices, and the trim engine as synthesisable SystemVerilog with its OpenROAD configuration.
+The channel is one hard macro, hawkecho, 1329.7 by 238.4 um, 317,016 um² as signoff reports it (`signoff run signoff/macro.toml`). It holds the core (TIA, both arrays and the replica), the post-amplifier, the bias, the detector and the kit's standard cells that join the analog blocks to the trim engine. The trim engine is delivered as synthesisable SystemVerilog with its OpenROAD configuration, as a separate digital block that several channels can share; it drives the macro's eng_* pins and reads dec.
 
 ## Pins
 
+The macro's pins are on met2 at its edge, and its supplies on its ring (vdd on met3, vss on met4 over it, 4 um wide, on every edge). x is measured from the left edge; the LEF (build/lef/hawkecho.lef, written by Magic from the GDS) gives every pin's shape.
+
+| Pin | Direction | Edge | Metal | x (um) | Function |
+|---|---|---|---|---|---|
+| vdd, vss | supply | ring | met3, met4 | | 1.8 V, 1.71 to 1.89 V, with ripple |
+| in | analog input | bottom | met2 | 1142.46 | transducer current; the transducer is 5 pF to vss |
+| outp, outn | analog output | bottom | met2 | 1221.51, 1220.51 | differential output into the ADC, 1 pF from each pin to vss |
+| ibias | analog input | right | met2 | y = 130.41 | 10 uA drawn into the pin |
+| vq | analog input | top | met2 | 1139.06 | 0.25 V to vss for the injector gates, through 1 kOhm, decoupled on chip |
+| trim | digital input | top | met2 | 1157.73 | high: the arrays take the engine's codes and the detector runs; low: code_in and qcode_in, detector parked |
+| code_in[4:0] | digital input | top | met2 | 1160.04 to 1177.06, 4.14 to 4.6 um apart | in-phase (injector) code in normal operation |
+| qcode_in[4:0] | digital input | top | met2 | 1181.19 to 1198.67 | quadrature (array) code in normal operation |
+| eng_code[4:0], eng_qcode[4:0] | digital input | top | met2 | 0.46 um right of code_in and qcode_in of the same bit | the engine's codes during trim |
+| eng_cmp_clk, eng_cmp_rst | digital input | top | met2 | 1204.65, 1203.27 | the engine's detector clock and reset |
+| dec | digital output | top | met2 | 1227.51 | the detector's decision, to the engine |
+
+The trim engine's own pins are these.
+
 | Pin | Direction | Function |
 |---|---|---|
-| vdd, vss | supply | 1.8 V, 1.71 to 1.89 V, with ripple |
-| in | analog input | transducer current; the transducer is 5 pF to vss |
-| outp, outn | analog output | differential output into the ADC, 1 pF from each pin to vss |
-| ibias | analog input | 10 uA drawn into the pin |
-| vq | analog input | 0.25 V to vss for the injector gates, through 1 kOhm, decoupled on chip |
 | clk | digital input | 16 MHz during trim |
 | rst_n | digital input | asynchronous reset of the trim engine, active low |
-| trim | digital input | high starts a search; low returns the array to code_in and parks the detector |
-| code_in[4:0] | digital input | in-phase (injector) code in normal operation |
-| qcode_in[4:0] | digital input | quadrature (array) code in normal operation |
-| code_out[4:0] | digital output | in-phase code found by the last search |
-| qcode_out[4:0] | digital output | quadrature code found by the last search |
+| trim | digital input | high starts a search |
+| code_out[4:0], qcode_out[4:0] | digital output | in-phase and quadrature codes found by the last search |
 | done | digital output | high from the end of a search until trim falls |
+| code[4:0], qcode[4:0], cmp_clk, cmp_rst | digital output | to the macro's eng_* pins |
+| dec | digital input | from the macro's dec |
 
-The drawn core brings out vdd, vss, in, fb, rin, rfb, vq, c4 to c0, q4 to q0, trim, vtia and vref. The top joins fb to in and rfb to rin (they are separate pins so that a testbench can break both loops), and drives c4 to c0 and q4 to q0 from the kit's mux2 cells that select code_in and qcode_in or the engine's codes.
+Inside the macro the core's fb joins in and rfb joins rin (they are separate pins of the core so that a testbench can break both loops), and ten kit mux2 cells drive the core's c4 to c0 and q4 to q0 from code_in and qcode_in or the engine's codes.
 
 ## Normal operation
 
@@ -172,7 +184,23 @@ The planted fault that keeps a bit on two votes of four is caught by the logic b
 
 ## Layout
 
-![layout of the core](plots/layout.png)
+![layout of the macro](plots/layout.png)
+
+| The column of blocks and the kit cells | |
+|---|---|
+| ![the macro's right end](plots/layout_blocks.png) | The core runs the length of the macro. The post-amplifier (bottom), the bias (middle) and the detector (top) stand in a column beside the core's front end, the post-amplifier and bias turned end for end and the detector a quarter turn, so that each block's pins face the nets they join. The row of kit cells (ten mux2, an inv, an or2 and an and2 between five tap cells) lies over the core's right end, with its inputs going up to the macro's top edge and its outputs down into a channel of met1 tracks along the core's top edge. The codes and trim run along that channel to the core's left edge, and the quadrature codes straight down into the core's top edge. |
+
+Signals run on met1 across and met2 along, and every block's ring (vdd on met3 with vss on met4 over it) is joined to the macro's ring by straps on both metals, which cross any signal. Under the core, the in and fb pins and the rin and rfb pins are joined, and vtia and vref run across to the post-amplifier's inputs. The outputs run up the gap between the core and the column from the bottom edge to the detector.
+
+| Block | Outline (um) | Area as signoff reports it (um²) | Configuration | Row on the block alone |
+|---|---|---|---|---|
+| hawkecho (macro) | 1329.7 × 238.4 | 317,016 | signoff/macro.toml | transimpedance on the whole extraction |
+| hawkecho_core | 1201.5 × 200.3 | 240,600 | signoff/core.toml | transimpedance from in to vtia − vref |
+| hawkecho_postamp | 53.5 × 40.7 | 2,177 | signoff/postamp.toml | gain into the detector and 1 pF a side |
+| hawkecho_bias | 94.2 × 70.7 | 6,659 | signoff/bias.toml | post-amplifier supply current |
+| hawkecho_detector | 58.0 × 99.7 | 5,783 | signoff/detector.toml | input-referred offset, five samples |
+
+The post-amplifier's pair is eight 12 um fingers a side in ABBA order with a dummy finger at each end, in a well of its own tied to its source; its loads are whole res_high_po_1p41 strips side by side between two dummy strips, and the tail's eight copies stand four on each side of their diode. The bias block and the post-amplifier's sinks draw every nfet of the tail mirror as 5 um fingers, because the kit's models are binned by finger width (doc/design_notes.rst), with each reference interleaved among its copies and the cascodes in a row of their own. The detector's input pair is a cross-quad of 6 um halves in a ring of dummies, the latch and the NAND latch are mirrored about the centre line, and the two coupling MIMs stand side by side with their reset switches mirrored.
 
 The injector array runs along the core, one unit a column. Main and replica units alternate, and each bit's units are spread so that its centroid is at the array's middle. The front end at the right end holds the TIA and replica inverters on a common centroid with Rf and the four 4·Rf segments interleaved. The MIM capacitors lie over the resistor field, and the supply ring is vdd on met3 with vss on met4 above it.
 
