@@ -5,8 +5,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import gdstk
 
-from devices import (CUTS, cut_array, grow, horizontal, label, mos, place, rect, snap, stack, stack_row, supply_ring,
-                     tap, vertical)
+from devices import (CUTS, cut_array, grow, horizontal, island_row, label, mos, place, rect, snap, stack, stack_row,
+                     supply_ring, tap, vertical)
 from passives import RES_SPACE, mim, resistor
 
 RING = 3.0
@@ -67,14 +67,7 @@ def centre(box):
 def row(cell, name, x_centre, y, mirrored=False):
     """Islands of one matched row centred on x_centre; returns [(role, terminals)]."""
     kind, w, l = ROW_FINGER[name]
-    cells = [mos(kind, w, l, fingers, join=True, well=False) for _, fingers in ROW_PLAN]
-    widths = [terminals["diff"][2] for _, terminals in cells]
-    x = snap(x_centre - (sum(widths) + ISLAND_GAP * (len(cells) - 1)) / 2)
-    islands = []
-    for (role, _), (island, terminals), width in zip(ROW_PLAN, cells, widths):
-        islands.append((role, place(cell, island, x, y, terminals, x_reflection=mirrored)))
-        x += width + ISLAND_GAP
-    return islands
+    return island_row(cell, kind, w, l, ROW_PLAN, x_centre, y, ISLAND_GAP, mirrored)
 
 
 def span(boxes):

@@ -5,7 +5,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import gdstk
 
-from devices import CUTS, cut_array, horizontal, label, mos, place, rect, stack, supply_ring, tap, vertical
+from devices import CUTS, cut_array, horizontal, label, mos, place, poly_contact, rect, stack, supply_ring, tap, vertical
 from passives import mim
 
 RING = 3.0
@@ -74,6 +74,7 @@ VDD_STACK = OUTLINE_X - RING / 2
 VSS_STACK = OUTLINE_X - RING - 1.5
 PIN_STACK = OUTLINE_X - RING - 1.5
 
+
 def via1(cell, x, y):
     rect(cell, "met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
     rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
@@ -87,12 +88,8 @@ def via2(cell, x, y):
 
 
 def gate_tap(cell, x, y):
-    """Poly pad with a licon, li and mcon up to a met1 pad, and a via onto met2."""
-    rect(cell, "poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-    rect(cell, "licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    rect(cell, "npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    rect(cell, "li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-    rect(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    """Poly contact up to a met1 pad, and a via onto met2."""
+    poly_contact(cell, x, y)
     via1(cell, x, y)
 
 

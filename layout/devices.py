@@ -362,3 +362,24 @@ def supply_ring(cell, outline, width):
         rect(cell, layer, x0, inner[1], inner[0], inner[3])
         rect(cell, layer, inner[2], inner[1], x1, inner[3])
     return inner
+
+
+def island_row(cell, kind, w, l, plan, x_centre, y, gap, mirrored=False):
+    """Finger sets of one matched row, (role, fingers) each, centred on x_centre; returns (role, terminals) for each."""
+    cells = [mos(kind, w, l, fingers, join=True, well=False) for _, fingers in plan]
+    widths = [terminals["diff"][2] for _, terminals in cells]
+    x = snap(x_centre - (sum(widths) + gap * (len(plan) - 1)) / 2)
+    islands = []
+    for (role, _), (island, terminals), width in zip(plan, cells, widths):
+        islands.append((role, place(cell, island, x, y, terminals, x_reflection=mirrored)))
+        x += width + gap
+    return islands
+
+
+def poly_contact(cell, x, y):
+    """Poly pad, licon, li and mcon at (x, y); the caller draws the met1 above."""
+    rect(cell, "poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    rect(cell, "licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    rect(cell, "npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    rect(cell, "li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    rect(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)

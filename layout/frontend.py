@@ -1,6 +1,6 @@
 import gdstk
 
-from devices import CUTS, METALS, cut_array, grow, label, mos, place, rect, snap, tap, via_stack
+from devices import CUTS, METALS, cut_array, grow, island_row, label, mos, place, rect, snap, tap, via_stack
 from passives import mim, resistor
 
 NFET, PFET = "nfet_01v8_lvt", "pfet_01v8"
@@ -34,18 +34,6 @@ TRACK_GAP = 0.2
 
 def _centre(box):
     return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-
-
-def _row(cell, kind, w, plan, x_centre, y, mirrored):
-    """Islands of one row, centred on x_centre; returns (role, terminals) for each."""
-    cells = [mos(kind, w, GATE_L, fingers, join=True, well=False) for _, fingers in plan]
-    widths = [terminals["diff"][2] for _, terminals in cells]
-    x = snap(x_centre - (sum(widths) + ISLAND_GAP * (len(plan) - 1)) / 2)
-    islands = []
-    for (role, _), (island, terminals), width in zip(plan, cells, widths):
-        islands.append((role, place(cell, island, x, y, terminals, x_reflection=mirrored)))
-        x += width + ISLAND_GAP
-    return islands
 
 
 def _span(islands, key):
@@ -90,7 +78,7 @@ def draw_frontend():
     edges = {}
 
     # inverter rows
-    nfets = _row(cell, NFET, NFET_W, NFET_ROW, 0.0, 0.0, False)
+    nfets = island_row(cell, NFET, NFET_W, GATE_L, NFET_ROW, 0.0, 0.0, ISLAND_GAP)
     drain_top = max(t["d"][1][3] for _, t in nfets)
     pad_top = drain_top + (VIA1_PAD - (drain_top - nfets[0][1]["d"][1][1]))
 
@@ -104,7 +92,7 @@ def draw_frontend():
 
     pfet_drain = mos(PFET, PFET_W, GATE_L, 1, join=True, well=False)[1]["d"][1]
     pfet_y = snap(rin_high[1] + 0.19 + pfet_drain[3] + (VIA1_PAD - (pfet_drain[3] - pfet_drain[1])))
-    pfets = _row(cell, PFET, PFET_W, PFET_ROW, 0.0, pfet_y, True)
+    pfets = island_row(cell, PFET, PFET_W, GATE_L, PFET_ROW, 0.0, pfet_y, ISLAND_GAP, mirrored=True)
 
     # drains: a via on each drain bar, met2 down or up to the met3 track
     vtia_low_via = vtia[0] + VIA2_PAD / 2

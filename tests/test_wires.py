@@ -2,21 +2,16 @@ import glob
 import importlib.util
 import os
 import re
+import sys
 
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WIRES = os.path.join(ROOT, "benches", "wires.spice")
 
+sys.path.insert(0, ROOT)
 
-def joined_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
+from tools.wires import joined_lines  # noqa: E402
 
 
 def top_nets():
@@ -63,7 +58,7 @@ def bench_decks(monkeypatch):
     for path in glob.glob(os.path.join(ROOT, "benches", "*.sp")):
         with open(path) as handle:
             text = handle.read()
-        if "benches/wires.spice" in text:
+        if re.search(r"^\.include .*benches/wires\.spice$", text, re.M):
             decks[os.path.basename(path)] = text + (fixture if "benches/fixture.spice" in text else "")
     chain = load("chain")
     decks["chain.py"] = chain.deck("header", "netlist", "cells", [])
