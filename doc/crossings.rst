@@ -83,6 +83,16 @@ which has no row. Every figure below comes from the schematic netlists with
 their estimated wire loads, on the cells of commit d8ef058, without mismatch.
 The power row binds at tt alone, so its figure is printed here and not judged.
 
+With every analog block drawn, ``signoff run signoff/crossings.toml`` on the
+tree of bc03899 simulated the core, the post-amplifier, the bias and the
+detector from their extractions, with the top's wire loads from the macro's
+extraction, and ended in SIGNOFF PASS in 149 s (8 of 8 rows). Its worst
+figures were the transimpedance at 82.74 dBOhm (ff_hot_lowv), the bandwidth at
+23.43 MHz (ff_hot_rchigh), the noise at 2.9866 pA/rtHz (ss_hot_rclow, 0.45% of
+margin), hd2 at -50.79 dBc (ff_hot_rchigh), the loops' phase margins at 74.55
+and 68.37 deg and the start-up at 158.47 us (ff_hot_rchigh). The table below
+keeps the schematic runs.
+
 Results
 -------
 

@@ -36,39 +36,40 @@ The channel ships as one hard macro, hawkecho (build/gds/hawkecho.gds with its L
 
 ## Key parameters
 
-Figures from `signoff run signoff/hawkecho.toml` on the tree committed as 8f63d93 (SIGNOFF PASS) with hawkecho_core simulated from its Magic extraction (capacitance only) and the post-amplifier, bias, detector and kit cells on their schematics, at tt (1.8 V, 27 C) and at the worst of the five corners. Supply-rejection figures are after both trims, with the in-phase code found at 27 C and the quadrature code found there plus two. The datasheet, doc/datasheet.md, gives the pins, the trim procedure, the tester time and every figure before and after trim, and doc/results.md every figure at every corner.
+Figures from `signoff run signoff/hawkecho.toml` on the tree committed as bc03899 (SIGNOFF PASS) with every analog block (core, post-amplifier, bias and detector) simulated from its own Magic extraction (capacitance only), the kit cells from their SPICE netlists and the top's wires as loads set from the macro's extraction, at tt (1.8 V, 27 C) and at the worst of the five corners. Supply-rejection figures are after both trims, with the in-phase code found at 27 C and the quadrature code found there plus two. The macro's own row and area come from `signoff run signoff/macro.toml` on the same tree. The datasheet, doc/datasheet.md, gives the pins, the trim procedure, the tester time and every figure before and after trim, and doc/results.md every figure at every corner.
 
 | Parameter | Limit | tt | Worst | Where |
 |---|---|---|---|---|
 | Transimpedance at 1 MHz | ≥ 80 dBOhm | 85.8 | 82.9 | ff_hot |
-| −3 dB bandwidth | ≥ 10 MHz | 40.0 | 29.7 | ss_cold |
+| Same, on the macro's whole extraction | ≥ 80 dBOhm | 85.8 | 82.9 | ff_hot |
+| −3 dB bandwidth | ≥ 10 MHz | 39.5 | 29.2 | ss_cold |
 | Input current noise, 1 to 10 MHz | ≤ 3 pA/rtHz | 2.52 | 2.86 | ff_hot |
-| Second harmonic, five mismatch samples at ff_hot | ≤ −40 dBc | | −46.5 | sample 1 |
-| Supply to output at 1 MHz, after trim | ≤ −20 dB | −37.8 | −30.8 | ff_cold |
-| Supply to output after trim, worst of 0.3, 1, 3 and 5 MHz | ≤ −20 dB | −24.0 | −23.0 | ff_hot |
+| Second harmonic, five mismatch samples at ff_hot | ≤ −40 dBc | | −45.9 | sample 1 |
+| Supply to output at 1 MHz, after trim | ≤ −20 dB | −38.1 | −27.3 | ff_hot |
+| Supply to output after trim, worst of 0.3, 1, 3 and 5 MHz | ≤ −20 dB | −24.2 | −22.2 | ff_hot |
 | Quadrature search, distance from its sweep's minimum | ≤ 2 codes | 0 | 1 | ff_cold, ff_hot |
-| Echo-to-ripple ratio after trim | ≥ 25 dB | 49.7 | 40.2 | ff_hot |
+| Echo-to-ripple ratio after trim | ≥ 25 dB | 50.0 | 36.3 | ff_hot |
 | Power, no signal | ≤ 4 mW | 1.46 | | |
-| Model against transistors, 32 in-phase codes at 1 MHz | ≤ 3 dB | 1.47 | 1.47 | tt |
-| Model against transistors, 32 quadrature codes at 5 MHz | ≤ 3 dB | 0.18 | 0.84 | ff_hot |
+| Model against transistors, 32 in-phase codes at 1 MHz | ≤ 3 dB | 0.94 | 0.94 | tt |
+| Model against transistors, 32 quadrature codes at 5 MHz | ≤ 3 dB | 0.80 | 1.44 | ss_cold |
 | Trim engine: bench failures, unknown outputs after reset, routing violations | 0 | 0 | | |
 | Trim engine: setup slack (slow) and hold slack (fast), 5% derate | ≥ 0 ns | | 45.5, 0.207 | |
-| Area of the drawn core, as signoff reports it | | 240,600 um² | | |
+| Macro, as signoff reports it | | 1329.7 × 238.4 um, 317,016 um² | | |
 
-Two stretch rows are missed: the input current noise, 2.49 to 2.86 pA/rtHz over the corners against 2.2 pA/rtHz (noise_stretch), and the worst trimmed supply gain over 0.3 to 5 MHz, −23.0 to −25.9 dB over the corners against −26 dB (psr_band_stretch), because the tester centres the quadrature code on its drift with temperature rather than on its null at 27 C (doc/datasheet.md). The trimmed supply gain stays at or below −20 dB from 85 kHz to 7.0 MHz at every corner and mismatch sample.
+Two stretch rows are missed: the input current noise, 2.49 to 2.86 pA/rtHz over the corners against 2.2 pA/rtHz (noise_stretch), and the worst trimmed supply gain over 0.3 to 5 MHz, −22.2 to −26.4 dB over the corners against −26 dB (psr_band_stretch), because the tester centres the quadrature code on its drift with temperature rather than on its null at 27 C (doc/datasheet.md). The trimmed supply gain stays at or below −20 dB from 74 kHz to 7.07 MHz at every corner and mismatch sample.
 
 | Transimpedance at tt | Supply to output after both trims, five corners |
 |---|---|
 | ![transimpedance](doc/plots/transimpedance.png) | ![trimmed supply gain](doc/plots/trimmed_gain.png) |
 
-![layout of the core](doc/plots/layout.png)
+![layout of the macro](doc/plots/layout.png)
 
 ## Building and testing
 
 Two commands set up and run everything on a fresh machine:
 
 ```
-make chain        # installs the Python packages, builds the gm/ID tables, the engine, the core's layout and the model, then runs the whole chain at tt
+make chain        # installs the Python packages, builds the gm/ID tables, the engine, every block's and the macro's layout and the model, then runs the whole chain at tt
 bash .ci/run      # installs make and g++ where missing, then runs `make test`: the Python packages, the builds, pytest and signoff on every configuration
 ```
 

@@ -38,7 +38,7 @@ Inside the macro the core's fb joins in and rfb joins rin (they are separate pin
 
 ## Normal operation
 
-With trim low, the arrays take code_in and qcode_in, the quadrature array's half unit sits at vdd, the detector's coupling capacitors are held in reset and its clock low, so the analog path never depends on the engine. The channel then needs only vdd, ibias and vq. It settles from power-up in at most 147.5 us (ss_hot; start-up bench of the corner run, extracted core), and its output common mode lies between 0.16 V (ff_cold) and 0.21 V (ss_hot), 0.18 V at tt (operating point of the model bench in the same run, extracted core).
+With trim low, the arrays take code_in and qcode_in, the quadrature array's half unit sits at vdd, the detector's coupling capacitors are held in reset and its clock low, so the analog path never depends on the engine. The channel then needs only vdd, ibias and vq. It settles from power-up in at most 147.5 us (ss_hot; start-up bench of the corner run, extracted blocks), and its output common mode lies between 0.16 V (ff_cold) and 0.21 V (ss_hot), 0.18 V at tt (operating point of the model bench in the same run, extracted blocks).
 
 ## Trim procedure
 
@@ -76,37 +76,49 @@ Tester time is about 0.24 ms a part: 200 us of start-up, 40.6 us of search and t
 
 ![whole search at tt](plots/search.png)
 
-The waveforms come from the chain bench at tt of the corner run (extracted core, engine in d_cosim): one period of the in-phase search of bit 4 (period 3), where the detector decides once, at clock 7; one period of the quadrature search of bit 4 (period 23), with the reset released at the middle of the fall (clock 8) and the decision at the middle of the rise (clock 0 of the next period); and the whole search.
+The waveforms come from the chain bench at tt of the corner run (extracted blocks, engine in d_cosim): one period of the in-phase search of bit 4 (period 3), where the detector decides once, at clock 7; one period of the quadrature search of bit 4 (period 23), with the reset released at the middle of the fall (clock 8) and the decision at the middle of the rise (clock 0 of the next period); and the whole search.
 
 ## Electrical characteristics
 
-Every figure below comes from one run of `signoff run signoff/hawkecho.toml` on the tree committed as 8f63d93 (SIGNOFF PASS; its spec check took 17 min 35 s and its planted faults 3 min 42 s on 8 cores), from which `make plots` wrote doc/results.md and the plots, unless the table says otherwise. "Extracted" means that the core was simulated from its Magic extraction (capacitance only) with the post-amplifier, bias, detector and kit cells on their schematics with estimated wire loads; signoff itself labels these rows "on the schematic" because not every block is drawn. Corners are tt (1.8 V, 27 C) and ss and ff at 0 and 85 C, with 1.71 V at ss and 1.89 V at ff and the resistors and capacitors high at ss and low at ff. Supply-rejection figures are after both trims, with the codes that the tester ships from 27 C.
+Every figure below comes from one run of `signoff run signoff/hawkecho.toml` on the tree committed as bc03899 (SIGNOFF PASS; its spec check took 15 min 30 s and its planted faults 2 min 14 s on 8 cores), from which `make plots` wrote doc/results.md and the plots, unless the table says otherwise. "Extracted" means that every analog block (the core, the post-amplifier, the bias and the detector) was simulated from its own Magic extraction (capacitance only), with the kit's standard cells from their SPICE netlists and the top's wires as lumped loads set from the macro's extraction (benches/wires.spice); signoff labels the deck rows "on the schematic" because the kit cells carry no extraction. Corners are tt (1.8 V, 27 C) and ss and ff at 0 and 85 C, with 1.71 V at ss and 1.89 V at ff and the resistors and capacitors high at ss and low at ff. Supply-rejection figures are after both trims, with the codes that the tester ships from 27 C.
 
 | Parameter | Limit | tt | Worst | Where | Netlist |
 |---|---|---|---|---|---|
 | Transimpedance at 1 MHz | ≥ 80 dBOhm | 85.8 | 82.9 | ff_hot | extracted |
-| −3 dB bandwidth | ≥ 10 MHz | 40.0 | 29.7 | ss_cold | extracted |
+| Same, on the macro's whole extraction (signoff/macro.toml) | ≥ 80 dBOhm | 85.8 | 82.9 | ff_hot (of tt, ss_cold, ff_hot) | macro extracted |
+| −3 dB bandwidth | ≥ 10 MHz | 39.5 | 29.2 | ss_cold | extracted |
 | Input current noise, 1 to 10 MHz, code 31 | ≤ 3 pA/rtHz | 2.52 | 2.86 | ff_hot | extracted |
-| Second harmonic, 200 mVpp differential at 5 MHz | ≤ −40 dBc | −56.0 | −50.8 | ff_hot | extracted |
-| Same, five mismatch samples at ff_hot | ≤ −40 dBc | | −46.5 | sample 1 | extracted |
-| Supply to output at 1 MHz, after trim | ≤ −20 dB | −37.8 | −30.8 | ff_cold | extracted |
-| Same, five mismatch samples at tt | ≤ −20 dB | | −33.5 | sample 1 | extracted |
-| Supply to output after trim, worst of 0.3, 1, 3 and 5 MHz | ≤ −20 dB | −24.0 | −23.0 | ff_hot | extracted |
-| Same, five mismatch samples at tt | ≤ −20 dB | | −24.1 | sample 3 | extracted |
+| Second harmonic, 200 mVpp differential at 5 MHz | ≤ −40 dBc | −56.1 | −50.9 | ff_hot | extracted |
+| Same, five mismatch samples at ff_hot | ≤ −40 dBc | | −45.9 | sample 1 | extracted |
+| Supply to output at 1 MHz, after trim | ≤ −20 dB | −38.1 | −27.3 | ff_hot | extracted |
+| Same, five mismatch samples at tt | ≤ −20 dB | | −37.8 | sample 5 | extracted |
+| Supply to output after trim, worst of 0.3, 1, 3 and 5 MHz | ≤ −20 dB | −24.2 | −22.2 | ff_hot | extracted |
+| Same, five mismatch samples at tt | ≤ −20 dB | | −24.0 | sample 3 | extracted |
 | In-phase search, distance from the sweep's minimum at the corner | ≤ 2 codes | 0 | 1 | ss_cold | extracted |
 | Quadrature search, distance from its sweep's minimum at 27 C | ≤ 2 codes | 0 | 1 | ff_cold, ff_hot | extracted |
-| In-phase code found at 27 C against the code found at the corner | ≤ 2 codes | 0 | 1 | ss_hot, ff_cold, ff_hot | extracted |
-| Echo-to-ripple ratio after trim | ≥ 25 dB | 49.7 | 40.2 | ff_hot | extracted |
+| In-phase code found at 27 C against the code found at the corner | ≤ 2 codes | 0 | 2 | ff_hot | extracted |
+| Echo-to-ripple ratio after trim | ≥ 25 dB | 50.0 | 36.3 | ff_hot | extracted |
 | Power, no signal | ≤ 4 mW | 1.46 | | | extracted |
-| TIA loop phase margin | ≥ 45 deg | 74.9 | 74.5 | ss_cold | extracted |
+| TIA loop phase margin | ≥ 45 deg | 75.6 | 75.1 | ss_cold | extracted |
 | Replica loop phase margin | ≥ 45 deg | 69.5 | 69.5 | tt | extracted |
 | Start-up to 1 mV | ≤ 200 us | 120 | 148 | ss_hot | extracted |
-| Output offset, untrimmed, mean ± 3 sigma, five samples | | −19.0 to +18.8 mV | | | extracted |
-| Injector units' saturation margin, code 16 | ≥ 0 mV | 202 | 60.4 | ff_hot | schematic |
-| Model against transistors, 32 in-phase codes at 1 MHz | ≤ 3 dB | 1.47 | 1.47 | tt | model and extracted |
-| Model against transistors, 32 quadrature codes at 5 MHz | ≤ 3 dB | 0.18 | 0.84 | ff_hot | model and extracted |
+| Output offset, untrimmed, mean ± 3 sigma, five samples | | −33.4 to +27.3 mV | | | extracted |
+| Injector units' saturation margin, code 16 | ≥ 0 mV | 202 | 60.4 | ff_hot | core schematic |
+| Model against transistors, 32 in-phase codes at 1 MHz | ≤ 3 dB | 0.94 | 0.94 | tt | model and extracted |
+| Model against transistors, 32 quadrature codes at 5 MHz | ≤ 3 dB | 0.80 | 1.44 | ss_cold | model and extracted |
 
-Two stretch rows are missed. The input current noise is 2.49 to 2.86 pA/rtHz over the corners against the stretch goal of 2.2 pA/rtHz (noise_stretch). The worst trimmed supply gain over 0.3 to 5 MHz is −23.0 to −25.9 dB over the corners, and −24.1 to −27.6 dB over the samples, against the stretch goal of −26 dB (psr_band_stretch), because the tester centres the quadrature code on its drift with temperature rather than on the null at 27 C (see "Supply rejection before and after trim"). The stretch goal at 1 MHz alone, −26 dB, is met at every corner (psr_stretch).
+Each drawn block also holds one row on its own, in its own configuration, at tt, ss_cold and ff_hot on its extraction (the runs named in doc/design_notes.rst, "Layout of the blocks and the macro").
+
+| Block and row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Post-amplifier, gain at 1 MHz from vtia − vref into the detector and 1 pF a side | ≥ 4 dB | 6.06 | 7.42 | 4.24 |
+| Bias, post-amplifier supply current it sets | 160 to 200 uA | 182.7 | 176.4 | 189.7 |
+| Detector, input-referred offset sigma of five mismatch samples | ≤ 1.5 mV | 0.90 | | |
+| Core, transimpedance from in to vtia − vref at code 16 | ≥ 74 dBOhm | 79.8 | 80.6 | 78.7 |
+
+Two stretch rows are missed. The input current noise is 2.49 to 2.86 pA/rtHz over the corners against the stretch goal of 2.2 pA/rtHz (noise_stretch). The worst trimmed supply gain over 0.3 to 5 MHz is −22.2 to −26.4 dB over the corners, and −24.0 to −24.6 dB over the samples, against the stretch goal of −26 dB (psr_band_stretch), because the tester centres the quadrature code on its drift with temperature rather than on the null at 27 C (see "Supply rejection before and after trim"). The stretch goal at 1 MHz alone, −26 dB, is met at every corner (psr_stretch).
+
+The in-phase code found at 27 C at ff lies between the nulls at 0 C (code 17) and 85 C (code 19), so the drift row is met at its limit at ff_hot whichever way the search rounds (doc/design_notes.rst, "Figures that moved when the blocks were drawn").
 
 The echo-to-ripple ratio is taken with a 10 uApp echo at 2.5 MHz and 50 mVpp of 1 MHz ripple on the supply. The noise is the input-referred current noise from .noise, averaged over 1 to 10 MHz with every unit connected (code 31). The mismatch samples at ff_hot are taken for the second harmonic because ff_hot has the least margin of the five corners.
 
@@ -116,26 +128,26 @@ The echo-to-ripple ratio is taken with a 10 uApp echo at 2.5 MHz and 50 mVpp of 
 
 ## Supply rejection before and after trim
 
-Before trim the arrays sit at code 16 and qcode 16, the middle of their ranges. After trim the part keeps, at every temperature, the in-phase code found at 27 C and the quadrature code found there plus two. The figures below are from the chain bench of the same run, which sweeps the 32 in-phase codes at 1 MHz at the corner's temperature, runs the search with the engine at 27 C (both phases) and at the corner (the in-phase phase), sweeps the 32 quadrature codes at 5 MHz at 27 C at the in-phase code found, and then takes the supply gain at the corner with the codes shipped (extracted core). The supply gain before trim was taken at 1 MHz only.
+Before trim the arrays sit at code 16 and qcode 16, the middle of their ranges. After trim the part keeps, at every temperature, the in-phase code found at 27 C and the quadrature code found there plus two. The figures below are from the chain bench of the same run, which sweeps the 32 in-phase codes at 1 MHz at the corner's temperature, runs the search with the engine at 27 C (both phases) and at the corner (the in-phase phase), sweeps the 32 quadrature codes at 5 MHz at 27 C at the in-phase code found, and then takes the supply gain at the corner with the codes shipped (extracted blocks). The supply gain before trim was taken at 1 MHz only.
 
 | Run | Before trim, 1 MHz (dB) | Codes found at 27 C (in-phase, quadrature) | Codes shipped | After trim, 0.3 MHz | 1 MHz | 3 MHz | 5 MHz | Band at or below −20 dB |
 |---|---|---|---|---|---|---|---|---|
-| tt | −44.0 | 16, 15 | 16, 17 | −43.1 | −37.8 | −28.4 | −24.0 | 61 kHz to 7.77 MHz |
-| ss_cold | −25.4 | 15, 10 | 15, 12 | −38.5 | −34.0 | −27.4 | −23.2 | 55 kHz to 7.01 MHz |
-| ss_hot | −26.9 | 15, 10 | 15, 12 | −35.0 | −32.7 | −29.3 | −25.9 | 47 kHz to 9.20 MHz |
-| ff_cold | −32.0 | 18, 21 | 18, 23 | −28.8 | −30.8 | −28.5 | −25.6 | 85 kHz to above 10 MHz |
-| ff_hot | −22.7 | 18, 21 | 18, 23 | −35.2 | −31.1 | −26.5 | −23.0 | 56 kHz to 7.57 MHz |
-| tt, five mismatch samples | −45.0 to −43.0 | 15 to 16, 14 to 15 | 15 to 16, 16 to 17 | −44.8 to −36.5 | −38.2 to −33.5 | −30.6 to −28.5 | −27.6 to −24.1 | 55–61 kHz to 7.88 MHz or above |
+| tt | −44.5 | 16, 15 | 16, 17 | −43.1 | −38.1 | −28.7 | −24.2 | 61 kHz to 7.99 MHz |
+| ss_cold | −25.4 | 15, 10 | 15, 12 | −38.7 | −34.2 | −27.7 | −23.5 | 55 kHz to 7.21 MHz |
+| ss_hot | −27.0 | 15, 10 | 15, 12 | −35.1 | −32.8 | −29.6 | −26.2 | 47 kHz to 9.45 MHz |
+| ff_cold | −31.9 | 17, 21 | 17, 23 | −35.2 | −38.0 | −30.7 | −26.4 | 74 kHz to above 10 MHz |
+| ff_hot | −22.7 | 17, 21 | 17, 23 | −29.3 | −27.3 | −24.7 | −22.2 | 54 kHz to 7.07 MHz |
+| tt, five mismatch samples | −45.6 to −43.3 | 16, 15 | 16, 17 | −44.9 to −39.1 | −38.4 to −37.8 | −29.0 to −28.5 | −24.6 to −24.0 | 59–62 kHz to 7.82 MHz or above |
 
-Over the five corners the in-phase code shipped spans codes 15 to 18 and the quadrature code found spans qcodes 10 (ss) to 21 (ff), shipped as 12 to 23; over the five samples at tt the quadrature code found is 14 or 15. The in-phase search ends within one code of its sweep's minimum at the corner, and the quadrature search within one code of its sweep's minimum at 27 C, at every corner and sample (the project allows two).
+Over the five corners the in-phase code shipped spans codes 15 to 17 and the quadrature code found spans qcodes 10 (ss) to 21 (ff), shipped as 12 to 23; over the five samples at tt the codes found are 16 and 15. The in-phase search ends within one code of its sweep's minimum at the corner, and the quadrature search within one code of its sweep's minimum at 27 C, at every corner and sample (the project allows two).
 
-The trimmed supply gain stays at or below −20 dB from 85 kHz to 7.0 MHz at every corner and sample, which holds the whole of 0.3 to 5 MHz. Below 47 to 85 kHz the ripple passes the sink-gate and reference filters, and the gain rises to −11.0 (ss_cold) to −15.4 dB (ff_hot) at 10 kHz; above 7 to 10 MHz the residual left by both trims grows with frequency, to −16.4 dB (ss_cold) at 10 MHz.
+The trimmed supply gain stays at or below −20 dB from 74 kHz to 7.07 MHz at every corner and sample, which holds the whole of 0.3 to 5 MHz. Below 47 to 74 kHz the ripple passes the sink-gate and reference filters, and the gain rises to −11.0 (ss_cold) to −15.4 dB (ff_hot) at 10 kHz; above 7 to 10 MHz the residual left by both trims grows with frequency, to −16.6 dB (ss_cold) at 10 MHz.
 
 | Supply gain after trim, 10 kHz to 10 MHz | Supply gain at 1 MHz against in-phase code | Supply gain at 5 MHz against quadrature code, 27 C |
 |---|---|---|
 | ![trimmed supply gain](plots/trimmed_gain.png) | ![supply gain](plots/supply_gain.png) | ![quadrature gain](plots/quadrature_gain.png) |
 
-The quadrature null moves up with temperature, most at ff: the model's drift record (doc/drift.md, `make drift`, model figures fitted on the extracted core) puts it at qcode 21 at 0 C, 22 at 27 C, 24 at 55 C and 26 at 85 C at ff, and at 10 to 11 at ss. Two codes added to the code found centre the shipped code on that drift: the worst trimmed supply gain over the band then moves from −18.8 dB with the code as found to −22.5 dB (scratch decks on the extracted core, doc/design_notes.rst, "The trimmed supply gain at 5 MHz missed -20 dB at ff_hot"), at the cost of the typical figure at 5 MHz, −24.0 dB at tt where the code as found gives about −39.7 dB.
+The quadrature null moves up with temperature, most at ff: the model's drift record (doc/drift.md, `make drift`, model figures fitted on the extracted core) puts it at qcode 21 at 0 C, 22 at 27 C, 24 at 55 C and 26 at 85 C at ff, and at 10 to 11 at ss. Two codes added to the code found centre the shipped code on that drift: the worst trimmed supply gain over the band then moves from −18.8 dB with the code as found to −22.5 dB (scratch decks on the extracted core, doc/design_notes.rst, "The trimmed supply gain at 5 MHz missed -20 dB at ff_hot"), at the cost of the typical figure at 5 MHz, −24.2 dB at tt in the corner run, where the code as found gives about −39.7 dB (scratch decks, as above).
 
 ## Model
 
@@ -155,16 +167,16 @@ The model bench (benches/model.py) fits every parameter from runs of the core's 
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Largest difference, 32 in-phase codes at 1 MHz, above −45 dB | ≤ 3 dB | 1.47 | 0.16 | 0.13 | 0.45 | 0.23 |
-| Largest difference, 32 quadrature codes at 5 MHz, above −45 dB | ≤ 3 dB | 0.18 | 0.54 | 0.47 | 0.59 | 0.84 |
+| Largest difference, 32 in-phase codes at 1 MHz, above −45 dB | ≤ 3 dB | 0.94 | 0.08 | 0.05 | 0.34 | 0.18 |
+| Largest difference, 32 quadrature codes at 5 MHz, above −45 dB | ≤ 3 dB | 0.80 | 1.44 | 1.14 | 0.07 | 0.29 |
 | Fitted Rf (kOhm) | | 10.0 | 11.1 | 11.7 | 8.48 | 8.87 |
 | Fitted G | | 42.3 | 28.6 | 41.0 | 43.7 | 39.3 |
 | Fitted A | | 2.01 | 2.36 | 2.12 | 1.82 | 1.63 |
-| Model's transimpedance at qcode 0 and 31 (dBOhm) | | 85.82, 85.82 | 88.03, 88.03 | 87.58, 87.58 | 83.54, 83.54 | 82.93, 82.93 |
+| Model's transimpedance at qcode 0 and 31 (dBOhm) | | 85.81, 85.81 | 88.03, 88.03 | 87.57, 87.57 | 83.54, 83.54 | 82.93, 82.93 |
 
-The planted fault that moves one bit-4 unit of the injector onto bit 3's select lines, in the schematic and the layout, is caught by the in-phase row of this table: 13.41 dB at tt, above 3 dB at two corners of five (faults check of the same run).
+The planted fault that moves one bit-4 unit of the injector onto bit 3's select lines, in the schematic and the layout, is caught by the in-phase row of this table: 13.37 dB at tt, above 3 dB at two corners of five (faults check of the same run). The planted fault that sizes the post-amplifier's loads a decade short, in the schematic and the drawing, is caught by the transimpedance row: 70.4 dBOhm at ff_hot, below 80 at every corner.
 
-Every fitted parameter at every corner is in doc/results.md (model bench of the same run, extracted core). Load the model in ngspice with `pre_osdi build/model/hawkecho.osdi` and an instance such as `nchannel vdd 0 in outp outn hawkecho_model code=16 qcode=16` with the model card that the bench writes into model.cir of its run folder (build/signoff/hawkecho/spec/model/CORNER). The model's noise below about 10 kHz is higher than the transistors'.
+Every fitted parameter at every corner is in doc/results.md (model bench of the same run, extracted blocks). Load the model in ngspice with `pre_osdi build/model/hawkecho.osdi` and an instance such as `nchannel vdd 0 in outp outn hawkecho_model code=16 qcode=16` with the model card that the bench writes into model.cir of its run folder (build/signoff/hawkecho/spec/model/CORNER). The model's noise below about 10 kHz is higher than the transistors'.
 
 ## Trim engine
 
@@ -206,7 +218,7 @@ The injector array runs along the core, one unit a column. Main and replica unit
 
 The quadrature array sits at the right end of the MIM field over the resistor field, with Cq0 (47.4 um square) beside it: two rows of sixteen 5 × 5 um units in a point-symmetric order, so that every bit of two or more units centres on the array's middle, with the half unit in the place of a second bit-0 unit, a ring of 40 dummy units around them, and the plate drivers and the bit complements in a strip of their own.
 
-The extracted wiring on in is about 0.61 pF with the array in (`signoff extract signoff/core.toml`), most of it the array's 1 mm input line, the quadrature buses and the MIM top plates' charge to their own bottom plates. At 27 C the quadrature null then falls at qcode 15 at tt, 10 at ss and 22 at ff, the minimum of the quadrature sweep at 5 MHz (chain bench of the corner run, extracted core).
+The extracted wiring on in is about 0.61 pF with the array in (`signoff extract signoff/core.toml`), most of it the array's 1 mm input line, the quadrature buses and the MIM top plates' charge to their own bottom plates. At 27 C the quadrature null then falls at qcode 15 at tt, 10 at ss and 22 at ff, the minimum of the quadrature sweep at 5 MHz (chain bench of the corner run, extracted blocks).
 
 | Core pin | Edge | Metal |
 |---|---|---|
