@@ -70,14 +70,6 @@ def startup():
     print(f"settle_us = {(settled - start) * 1e6:.2f}")
 
 
-def crossings(time, values, level, rising):
-    above = values >= level
-    edges = np.nonzero(above[1:] != above[:-1])[0]
-    edges = [index for index in edges if above[index + 1] == rising]
-    return np.array([time[index] + (level - values[index]) / (values[index + 1] - values[index])
-                     * (time[index + 1] - time[index]) for index in edges])
-
-
 def detector_offset():
     data = measure.read_wrdata(run_file("detector_offset.txt"))
     names = ["time", "vdiff", "v(clk)", "v(rst)", "v(dec)"]
@@ -85,16 +77,14 @@ def detector_offset():
     if missing:
         raise measure.MeasureError(f"detector_offset.txt lacks {', '.join(missing)}")
     time, vdiff, clock, reset, decision = (data[name] for name in names)
-    if np.any(np.diff(time) <= 0):
-        raise measure.MeasureError("detector_offset.txt: time is not strictly ascending")
 
     # The input is read as the clock starts to rise, since the pair kicks millivolts back
     # onto the pins as it decides. Each decision is read halfway between the clock's fall
     # and the next reset.
     supply = clock.max()
-    rises = crossings(time, clock, 0.1 * supply, True)
-    falls = crossings(time, clock, supply / 2, False)
-    resets = crossings(time, reset, supply / 2, True)
+    rises = measure.crossings(time, clock, 0.1 * supply, True)
+    falls = measure.crossings(time, clock, supply / 2, False)
+    resets = measure.crossings(time, reset, supply / 2, True)
     inputs, decisions = [], []
     for rise in rises:
         fall = falls[falls > rise]

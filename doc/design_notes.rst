@@ -461,7 +461,10 @@ a single via under met3's minimum area, and a via pad centred on a source bar
 left a 0.015 um slot of met1; the stub, track length and pad were moved. In
 the detector, met1 stubs stopped at the diffusion edge, short of the strips'
 met1 (LVS), the cross-quad's 0.6 um gaps left its n-implants 0.35 um apart
-(nsdm.1), and a dummy's met1 met its mcons with no enclosure (met1.4).
+(nsdm.1), and a dummy's met1 met its mcons with no enclosure (met1.4). In the
+macro, the supply stacks at the ends of the kit row were first three single
+stacks 0.6 um apart, whose tall met3 pads stood 0.22 um apart (m3.2); one
+via stack over the rail's end replaced them.
 
 The post-amplifier's tail mirror crossed the model's width bins
 ---------------------------------------------------------------

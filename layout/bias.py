@@ -6,7 +6,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gdstk
 
 from devices import (CUTS, cut_array, grow, horizontal, island_row, label, mos, place, rect, snap, stack, stack_row,
-                     supply_ring, tap, vertical)
+                     supply_ring, tap, vertical, write_gds)
 from passives import RES_SPACE, mim, resistor
 
 RING = 3.0
@@ -373,11 +373,7 @@ def draw_bias():
 
 
 def main(path):
-    cell, _ = draw_bias()
-    library = gdstk.Library()
-    library.add(cell, *cell.dependencies(True))
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    library.write_gds(path)
+    write_gds(draw_bias()[0], path)
 
 
 if __name__ == "__main__":

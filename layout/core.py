@@ -5,7 +5,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import gdstk
 
-from devices import METALS, horizontal, label, place, rect, shape_at, snap, stack, stack_row, vertical, via_stack
+from devices import METALS, horizontal, label, place, rect, shape_at, snap, stack, stack_row, vertical, via_stack, write_gds
 from frontend import CAPACITORS, draw_capacitors, draw_frontend
 from injector_array import ROW_Y, draw_array
 from quadrature import LINES, draw_drivers, draw_quadrature_array
@@ -261,11 +261,7 @@ def draw_core():
 
 
 def main(path):
-    top = draw_core()
-    library = gdstk.Library()
-    library.add(top, *top.dependencies(True))
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    library.write_gds(path)
+    write_gds(draw_core(), path)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import gdstk
 
-from devices import CUTS, cut_array, horizontal, label, mos, place, poly_contact, rect, stack, supply_ring, tap, vertical
+from devices import (CUTS, cut_array, horizontal, label, mos, place, poly_contact, rect, stack, supply_ring, tap,
+                     vertical, write_gds)
 from passives import mim
 
 RING = 3.0
@@ -517,11 +518,7 @@ def draw_detector():
 
 
 def main(path):
-    top, _ = draw_detector()
-    library = gdstk.Library()
-    library.add(top, *top.dependencies(True))
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    library.write_gds(path)
+    write_gds(draw_detector()[0], path)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import math
+import os
 
 import gdstk
 
@@ -383,3 +384,22 @@ def poly_contact(cell, x, y):
     rect(cell, "npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
     rect(cell, "li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
     rect(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+
+
+def shifted(cell, dx, dy):
+    """Moves every shape, reference and label of cell by (dx, dy), in place."""
+    for polygon in cell.polygons:
+        polygon.translate(dx, dy)
+    for reference in cell.references:
+        reference.origin = (snap(reference.origin[0] + dx), snap(reference.origin[1] + dy))
+    for item in cell.labels:
+        item.origin = (snap(item.origin[0] + dx), snap(item.origin[1] + dy))
+    return cell
+
+
+def write_gds(cell, path):
+    """A GDS with cell as its only top cell."""
+    library = gdstk.Library()
+    library.add(cell, *cell.dependencies(True))
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    library.write_gds(path)

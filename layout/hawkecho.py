@@ -9,7 +9,7 @@ import gdstk
 from bias import draw_bias
 from core import draw_core
 from detector import draw_detector
-from devices import horizontal, label, rect, snap, stack, supply_ring, vertical, via_stack
+from devices import horizontal, label, rect, shifted, snap, stack, supply_ring, vertical, via_stack, write_gds
 from postamp import draw_postamp
 
 KIT_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "gds",
@@ -338,24 +338,9 @@ def draw_macro():
     return top, outline
 
 
-def shifted(cell, dx, dy):
-    """The cell moved by (dx, dy), so that its outline starts at the origin."""
-    for polygon in cell.polygons:
-        polygon.translate(dx, dy)
-    for reference in cell.references:
-        reference.origin = (snap(reference.origin[0] + dx), snap(reference.origin[1] + dy))
-    for item in cell.labels:
-        item.origin = (snap(item.origin[0] + dx), snap(item.origin[1] + dy))
-    return cell
-
-
 def main(path):
     top, outline = draw_macro()
-    shifted(top, -outline[0], -outline[1])
-    library = gdstk.Library()
-    library.add(top, *top.dependencies(True))
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    library.write_gds(path)
+    write_gds(shifted(top, -outline[0], -outline[1]), path)
 
 
 if __name__ == "__main__":

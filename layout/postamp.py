@@ -6,7 +6,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gdstk
 
 from devices import (CUT_ABOVE, CUTS, LICON, METALS, POLY_ENCLOSURE, POLY_LICON_TO_DIFF, cut_array, grow, horizontal,
-                     label, mos, place, rect, snap, stack, stack_row, supply_ring, tap, vertical)
+                     label, mos, place, rect, shifted, snap, stack, stack_row, supply_ring, tap, vertical, write_gds)
 from passives import NPC_ENCLOSURE, PSDM_ENCLOSURE, RES_SPACE, RPM_ENCLOSURE, resistor
 
 PFET, NFET = "pfet_01v8_lvt", "nfet_01v8"
@@ -396,22 +396,13 @@ def draw_postamp():
 
     # lower-left corner of the outline to the origin
     dx, dy = -outline[0], -outline[1]
-    for polygon in cell.polygons:
-        polygon.translate(dx, dy)
-    for reference in cell.references:
-        reference.origin = (reference.origin[0] + dx, reference.origin[1] + dy)
-    for text in cell.labels:
-        text.origin = (text.origin[0] + dx, text.origin[1] + dy)
-    pins = {name: (layer, round(x + dx, 3), round(y + dy, 3)) for name, (layer, x, y) in pins.items()}
+    shifted(cell, dx, dy)
+    pins = {name: (layer, snap(x + dx), snap(y + dy)) for name, (layer, x, y) in pins.items()}
     return cell, pins
 
 
 def main(path):
-    cell, _ = draw_postamp()
-    library = gdstk.Library()
-    library.add(cell, *cell.dependencies(True))
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    library.write_gds(path)
+    write_gds(draw_postamp()[0], path)
 
 
 if __name__ == "__main__":

@@ -148,6 +148,21 @@ def test_first_crossing_by_direction():
         measure.first_crossing(time, values, 9.0)
 
 
+def test_every_crossing_in_order():
+    time = np.linspace(0, 10, 11)
+    values = np.array([0, 1, 2, 3, 2, 1, 0, 1, 2, 3, 4], dtype=float)
+    assert measure.crossings(time, values, 1.5, rising=True) == pytest.approx([1.5, 7.5])
+    assert measure.crossings(time, values, 1.5, rising=False) == pytest.approx([4.5])
+    assert measure.crossings(time, values, 9.0).size == 0
+
+
+def test_crossings_refuse_a_bad_record():
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 2, 1], [0, 1, 2], 0.5)
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1, 2], [0, float("nan"), 2], 0.5)
+
+
 def exponential(time, start, tau, final):
     return np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
 

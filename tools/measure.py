@@ -149,16 +149,25 @@ def phase_margin(frequency, loop):
     raise MeasureError("loop gain never falls through one within the sweep")
 
 
-def first_crossing(time, values, level, rising=True):
-    """Time of the first crossing of level in the given direction, linearly interpolated."""
+def crossings(time, values, level, rising=True):
+    """Times of every crossing of level in the given direction, linearly interpolated, in order."""
     time, values = _vectors(time, values)
     _ascending(time, "time")
-    for index in range(1, len(time)):
-        before, after = values[index - 1], values[index]
-        if (rising and before < level <= after) or (not rising and before > level >= after):
-            fraction = (level - before) / (after - before)
-            return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
-    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+    before, after = values[:-1], values[1:]
+    if rising:
+        index = np.nonzero((before < level) & (level <= after))[0]
+    else:
+        index = np.nonzero((before > level) & (level >= after))[0]
+    fraction = (level - before[index]) / (after[index] - before[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def first_crossing(time, values, level, rising=True):
+    """Time of the first crossing of level in the given direction, linearly interpolated."""
+    found = crossings(time, values, level, rising)
+    if found.size == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+    return float(found[0])
 
 
 def settling_time(time, signals, tolerance, final_window=0.1):

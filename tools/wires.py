@@ -86,22 +86,21 @@ def block_ports(path):
 
 
 def wire_loads(macro_path, extracted):
-    ports, inner, blocks = top_instances()
+    _, inner, blocks = top_instances()
     macro = capacitances(macro_path)
+    own = {}
+    for block, nets in blocks.items():
+        path = os.path.join(extracted, block + ".spice")
+        leaf = capacitances(path)
+        for port, net in zip(block_ports(path), nets):
+            own[net] = own.get(net, 0.0) + leaf.get(port, 0.0)
     wires = {}
     for net in inner + list(BENCH_PORTS):
         if net not in macro:
             raise WiresError(f"net {net} has no capacitance in {macro_path}")
-        own = 0.0
-        for block, nets in blocks.items():
-            path = os.path.join(extracted, block + ".spice")
-            leaf = capacitances(path)
-            for port, joined in zip(block_ports(path), nets):
-                if joined == net:
-                    own += leaf.get(port, 0.0)
-        wires[net] = macro[net] - own
+        wires[net] = macro[net] - own.get(net, 0.0)
         if wires[net] < 0:
-            raise WiresError(f"net {net}: the blocks hold {own:.3g} F, more than the macro's {macro[net]:.3g} F")
+            raise WiresError(f"net {net}: the blocks hold {own[net]:.3g} F, more than the macro's {macro[net]:.3g} F")
     return wires
 
 
