@@ -6,7 +6,7 @@ VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all requirements gmid logic layout wires model chain drift plots test pytest signoff clean
+.PHONY: all requirements gmid logic layout implants wires model chain drift plots test pytest signoff clean
 
 all: requirements gmid logic layout model
 
@@ -51,6 +51,10 @@ build/lef/hawkecho.lef: build/gds/hawkecho.gds tools/lef.tcl
 	GDS=$< LEF=$@ CELL=hawkecho magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc tools/lef.tcl > build/lef/magic.log 2>&1 || { tail -20 build/lef/magic.log; exit 1; }
 	test -s $@
 
+# rules nsd.5a and psd.5a on every drawn cell, which the DRC decks that signoff runs leave out
+implants: layout
+	$(PYTHON) tools/implants.py $(GDS) build/gds/hawkecho.gds
+
 # the top's wire loads for the benches, from the macro's extraction less the blocks' own (committed)
 wires: layout
 	for config in core postamp bias detector macro; do signoff extract signoff/$$config.toml || exit 1; done
@@ -84,7 +88,7 @@ pytest: requirements
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: all pytest signoff
+test: all pytest implants signoff
 
 clean:
 	rm -rf build

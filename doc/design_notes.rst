@@ -466,6 +466,25 @@ macro, the supply stacks at the ends of the kit row were first three single
 stacks 0.6 um apart, whose tall met3 pads stood 0.22 um apart (m3.2); one
 via stack over the rail's end replaced them.
 
+Tap rows ended flush with their implant
+---------------------------------------
+
+Rules nsd.5a and psd.5a of the kit's periphery rules ask for 0.125 um of
+implant round every diffusion and tap, except on an edge that butts the other
+implant. The injector's and the plate drivers' tap rows are drawn a column at
+a time, and each column's strip had its implant flush with the tap at the
+column's sides so that the columns merge into one row; at the two ends of each
+row the tap had no enclosure, in four places of hawkecho_core and the same
+four in the macro. The DRC that signoff runs (the kit's KLayout deck and
+Magic's full rules) does not check these two rules, so it passed them. Each
+strip's implant now runs 0.125 um past the tap at both ends (tap_strip in
+layout/injector_array.py). The core's extraction is unchanged by it (the same
+file, compared byte for byte with ``signoff extract signoff/core.toml``), and
+signoff/core.toml and macro.toml still pass DRC and LVS. tools/implants.py
+checks both rules on every block and on the macro (``make implants``, part of
+``make test``) and finds none; tests/faults/tap_strip_implant_flush.patch
+plants the flush ends in a copy of the drawing, and the check names all four.
+
 The post-amplifier's tail mirror crossed the model's width bins
 ---------------------------------------------------------------
 

@@ -350,7 +350,9 @@ the quadrature trim in, on the core's extraction, on the tree committed as
        cells/hawkecho.spice, the leaf schematics and the kit's cells, the LEF
        check passed, and macro_transimpedance 85.81 dBOhm at tt, 88.02 at
        ss_cold and 82.92 at ff_hot on the whole extraction (at least 80),
-       SIGNOFF PASS.
+       SIGNOFF PASS. Rules nsd.5a and psd.5a, which that DRC leaves out:
+       no finding on any block or on the macro (``make implants``,
+       tools/implants.py).
    * - Q6
      - A model with Cq = Cq0 + qcode·dCq alone has the wrong slope or a
        total capacitance that swings with qcode.

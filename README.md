@@ -73,7 +73,7 @@ make chain        # installs the Python packages, builds the gm/ID tables, the e
 bash .ci/run      # installs make and g++ where missing, then runs `make test`: the Python packages, the builds, pytest and signoff on every configuration
 ```
 
-The project needs ngspice 45 with XSPICE d_cosim and its vlnggen script, OpenVAF, Verilator, Icarus Verilog, Magic, netgen and KLayout (which signoff runs on the drawn blocks and the macro; make runs Magic to write the LEF), Yosys, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME, the sky130A kit under $PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command that judges every row of the specification from signoff/hawkecho.toml (with signoff/core.toml, postamp.toml, bias.toml and detector.toml for the drawn blocks, signoff/macro.toml for the macro and signoff/crossings.toml for the crossings). Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. Rows not yet met are listed in signoff/pending, which is empty at present.
+The project needs ngspice 45 with XSPICE d_cosim and its vlnggen script, OpenVAF, Verilator, Icarus Verilog, Magic, netgen and KLayout (which signoff runs on the drawn blocks and the macro; make runs Magic to write the LEF), Yosys, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME, the sky130A kit under $PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command that judges every row of the specification from signoff/hawkecho.toml (with signoff/core.toml, postamp.toml, bias.toml and detector.toml for the drawn blocks, signoff/macro.toml for the macro and signoff/crossings.toml for the crossings). Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. The DRC that signoff runs (the kit's KLayout deck and Magic's full rules) leaves out rules nsd.5a and psd.5a, the implant's enclosure of diffusion and tap, so tools/implants.py checks them on every block and on the macro (`make implants`), and a finding fails `make test`; at present there is none. Rows not yet met are listed in signoff/pending, which is empty at present.
 
 | Target | What it does |
 |---|---|
@@ -82,7 +82,8 @@ The project needs ngspice 45 with XSPICE d_cosim and its vlnggen script, OpenVAF
 | make wires | extracts every block and the macro with `signoff extract` and writes the top's wire loads into benches/wires.spice (tools/wires.py), which is committed and read by every bench of the top |
 | make chain | the chain bench at tt, without mismatch samples |
 | make drift | both codes found at 27 C, the quadrature code plus the tester's two, applied from 0 to 85 C at each process, on the model, into doc/drift.md (about 20 CPU-minutes, not part of CI) |
-| make test | pytest, then `signoff run` on each configuration in signoff/ |
+| make implants | rules nsd.5a and psd.5a on the GDS of every block and of the macro (tools/implants.py) |
+| make test | pytest, the implant rules, then `signoff run` on each configuration in signoff/ |
 | make plots | doc/plots (with the layout pictures) and doc/results.md from the last `signoff run signoff/hawkecho.toml` (after make test or make signoff) |
 
 ## Repository
@@ -95,7 +96,7 @@ The project needs ngspice 45 with XSPICE d_cosim and its vlnggen script, OpenVAF
 | flow/ | OpenROAD-flow-scripts configuration of the trim engine on sky130hd, its timing script and the flow bench |
 | layout/ | gdstk scripts of each block and of the macro, on shared primitives (devices, passives) |
 | benches/ | plain decks (ac, noise, hd2, loop, startup, and each drawn block's own: core_ac, postamp_ac, bias_tail, detector_offset, macro_ac), the shared fixtures, levels and the top's wire loads, the chain, saturation, model and logic benches and the figures script |
-| tools/ | gm/ID tables, measurements (DFT, crossings, phase margin, settling, band noise, the detector's trip point), plots, the layout pictures, the macro's LEF script, the top's wire loads, the results table, the drift record |
+| tools/ | the implant rules nsd.5a and psd.5a, gm/ID tables, measurements (DFT, crossings, phase margin, settling, band noise, the detector's trip point), plots, the layout pictures, the macro's LEF script, the top's wire loads, the results table, the drift record |
 | tests/ | pytest tests, their cases, the engine's SystemVerilog testbenches (tests/logic), and the planted faults |
 | signoff/ | configurations (the channel, each drawn block, the macro, the crossings), the locked limits copy, pending |
 | doc/ | datasheet, design review, design notes, crossings, drift record, results, plots |
