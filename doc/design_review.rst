@@ -120,6 +120,10 @@ Review of the plan
        fresh clone of main took 654 s of wall time on 8 cores and passed
        with the first cut, and 933 s once the model, logic and flow benches
        and their faults were in (three configurations, all SIGNOFF PASS).
+       On a 2.0 GHz machine of 8 cores, a fresh clone of 36063ba took 2796 s
+       of wall time and 254 CPU-minutes and passed (seven configurations,
+       all SIGNOFF PASS); a corner's chain run took up to 22 minutes there,
+       so that bench's time-out is 60 minutes.
    * - 10
      - A shipped part keeps the code found at 27 C, but the chain bench
        searched again at each corner's temperature, so psr and function used
