@@ -482,7 +482,7 @@ layout/injector_array.py). The core's extraction is unchanged by it (the same
 file, compared byte for byte with ``signoff extract signoff/core.toml``), and
 signoff/core.toml and macro.toml still pass DRC and LVS. tools/implants.py
 checks both rules on every block and on the macro (``make implants``, part of
-``make test``) and finds none; tests/faults/tap_strip_implant_flush.patch
+``make test``) and found none in the CI run on 36063ba; tests/faults/tap_strip_implant_flush.patch
 plants the flush ends in a copy of the drawing, and the check names all four.
 
 The post-amplifier's tail mirror crossed the model's width bins

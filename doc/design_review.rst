@@ -356,7 +356,7 @@ the quadrature trim in, on the core's extraction, on the tree committed as
        ss_cold and 82.92 at ff_hot on the whole extraction (at least 80),
        SIGNOFF PASS. Rules nsd.5a and psd.5a, which that DRC leaves out:
        no finding on any block or on the macro (``make implants``,
-       tools/implants.py).
+       tools/implants.py, in the CI run on 36063ba).
    * - Q6
      - A model with Cq = Cq0 + qcode·dCq alone has the wrong slope or a
        total capacitance that swings with qcode.

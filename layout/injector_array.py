@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import gdstk
 
-from devices import _cache, label, mos, place, rect, snap
+from devices import IMPLANT_ENCLOSURE, _cache, grow, label, mos, place, rect, snap
 from passives import resistor
 
 RES_WIDTH = 0.35
@@ -91,9 +91,9 @@ def tap_strip(cell, kind, x0, x1, y0, y1):
         x = first + index * 0.34
         rect(cell, "licon", x, (y0 + y1) / 2 - 0.085, x + size, (y0 + y1) / 2 + 0.085)
     rect(cell, "li", x0, (y0 + y1) / 2 - 0.165, x1, (y0 + y1) / 2 + 0.165)
-    # implant 0.125 past the tap on every side (nsd.5a, psd.5a), so that a strip's ends are enclosed where no
+    # implant past the tap on every side (nsd.5a, psd.5a), so that a strip's ends are enclosed where no
     # neighbouring column continues it
-    rect(cell, "psdm" if kind == "ptap" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    rect(cell, "psdm" if kind == "ptap" else "nsdm", *grow((x0, y0, x1, y1), IMPLANT_ENCLOSURE))
 
 
 def frame(cell, width):

@@ -28,7 +28,7 @@ def layout(path, shapes, name="case"):
 
 
 def judged(path):
-    return {rule: places for rule, _, places in implants.findings(path)}
+    return {rule: places for rule, _, _, places in implants.findings(path)}
 
 
 def test_tap_enclosed_on_every_side_passes(tmp_path):

@@ -6,7 +6,9 @@ signoff runs for DRC, do not check these two rules, so this check stands in for 
 
 The metric is projection: each edge of the merged n (p) region, less its butting parts, must have the
 implant over a band 0.125 um wide outside it. A finding names the rule, the cell and the midpoint of
-the edge part that lacks the band, in the cell's own um, as KLayout's reports do.
+the edge part that lacks the band (where one edge lacks it in two places, the span between them), in the
+cell's own um, as KLayout's reports do. The layers and the rule's value are written here and not taken
+from layout/devices.py, so that a wrong value in the drawing can't pass its own check.
 
     python3 tools/implants.py build/gds/hawkecho_core.gds [...]
 
@@ -22,7 +24,8 @@ TAP = (65, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 ENCLOSURE = 0.125
-RULES = (("nsd.5a", NSDM, PSDM), ("psd.5a", PSDM, NSDM))
+# rule, its implant, the other implant (whose diffusion or tap may butt)
+RULES = (("nsd.5a", "nsdm", NSDM, PSDM), ("psd.5a", "psdm", PSDM, NSDM))
 
 
 class Unjudged(Exception):
@@ -72,7 +75,7 @@ def short_part(edge, missing):
 
 
 def findings(path):
-    """[(rule, cell name, [(x, y) of each edge part short of the band])] for both rules."""
+    """[(rule, implant, cell name, [(x, y) of each edge part short of the band])] for both rules."""
     layout, cell = top_cell(path)
     difftap = region(layout, cell, DIFF) + region(layout, cell, TAP)
     implants = {NSDM: region(layout, cell, NSDM), PSDM: region(layout, cell, PSDM)}
@@ -80,7 +83,7 @@ def findings(path):
         raise Unjudged(f"{path}: no diffusion or tap under an implant, nothing to judge")
     width = int(round(ENCLOSURE / layout.dbu))
     result = []
-    for rule, own, other in RULES:
+    for rule, name, own, other in RULES:
         inner = (difftap & implants[own]).merged()
         butting = (difftap & implants[other]).merged().edges()
         parts = db.Edges()
@@ -92,12 +95,11 @@ def findings(path):
         for part in parts.merged().each():
             centre = part.bbox().center()
             places.append((round(centre.x * layout.dbu, 3), round(centre.y * layout.dbu, 3)))
-        result.append((rule, cell.name, sorted(places)))
+        result.append((rule, name, cell.name, sorted(places)))
     return result
 
 
-def describe(rule, cell, places):
-    implant = "nsdm" if rule.startswith("nsd") else "psdm"
+def describe(rule, implant, cell, places):
     text = ", ".join(f"({x:g}, {y:g})" for x, y in places[:3])
     more = f" and {len(places) - 3} more" if len(places) > 3 else ""
     return f"{cell}/{rule}: {len(places)} of 'min. enclosure of diffusion or tap by {implant}: {ENCLOSURE} um'" + (
@@ -112,8 +114,8 @@ def main(paths):
     status = 0
     for path in paths:
         try:
-            for rule, cell, places in findings(path):
-                print(("FAIL " if places else "pass ") + describe(rule, cell, places))
+            for rule, implant, cell, places in findings(path):
+                print(("FAIL " if places else "pass ") + describe(rule, implant, cell, places))
                 if places:
                     status = max(status, 1)
         except (Unjudged, OSError) as error:

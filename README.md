@@ -73,7 +73,7 @@ make chain        # installs the Python packages, builds the gm/ID tables, the e
 bash .ci/run      # installs make and g++ where missing, then runs `make test`: the Python packages, the builds, pytest and signoff on every configuration
 ```
 
-The project needs ngspice 45 with XSPICE d_cosim and its vlnggen script, OpenVAF, Verilator, Icarus Verilog, Magic, netgen and KLayout (which signoff runs on the drawn blocks and the macro; make runs Magic to write the LEF), Yosys, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME, the sky130A kit under $PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command that judges every row of the specification from signoff/hawkecho.toml (with signoff/core.toml, postamp.toml, bias.toml and detector.toml for the drawn blocks, signoff/macro.toml for the macro and signoff/crossings.toml for the crossings). Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. The DRC that signoff runs (the kit's KLayout deck and Magic's full rules) leaves out rules nsd.5a and psd.5a, the implant's enclosure of diffusion and tap, so tools/implants.py checks them on every block and on the macro (`make implants`), and a finding fails `make test`; at present there is none. Rows not yet met are listed in signoff/pending, which is empty at present.
+The project needs ngspice 45 with XSPICE d_cosim and its vlnggen script, OpenVAF, Verilator, Icarus Verilog, Magic, netgen and KLayout (which signoff runs on the drawn blocks and the macro; make runs Magic to write the LEF), Yosys, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME, the sky130A kit under $PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command that judges every row of the specification from signoff/hawkecho.toml (with signoff/core.toml, postamp.toml, bias.toml and detector.toml for the drawn blocks, signoff/macro.toml for the macro and signoff/crossings.toml for the crossings). Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. The DRC that signoff runs (the kit's KLayout deck and Magic's full rules) leaves out rules nsd.5a and psd.5a, the implant's enclosure of diffusion and tap, so tools/implants.py checks them on every block and on the macro (`make implants`), and a finding fails `make test`; the CI run on 36063ba found none. Rows not yet met are listed in signoff/pending, which is empty at present.
 
 | Target | What it does |
 |---|---|
